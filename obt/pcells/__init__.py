@@ -1,0 +1,48 @@
+"""The OBT PCell library."""
+
+import klayout.db as db
+
+from obt.pcells.inv import Inverter
+from obt.pcells.tap import Tap
+
+LIBRARY = "OBT"
+
+# cell name -> (PCell, parameters)
+CELLS = {
+    "INV_X1": ("INV", {"fingers": 1, "wn": 0.74, "wp": 1.12}),
+    "TAP": ("TAP", {}),
+}
+
+
+class ObtLibrary(db.Library):
+    def __init__(self):
+        self.description = "OBT cells for SG13G2 on a 5.04 um row"
+        self.layout().dbu = 0.001
+        self.layout().register_pcell("INV", Inverter())
+        self.layout().register_pcell("TAP", Tap())
+        self.register(LIBRARY)
+
+
+_library = None
+
+
+def library():
+    global _library
+    if _library is None:
+        _library = ObtLibrary()
+    return _library
+
+
+def make(layout, name):
+    """A static copy of the listed cell, flattened into `layout` under its own name."""
+    pcell, params = CELLS[name]
+    library()
+    variant = layout.create_cell(pcell, LIBRARY, params)
+    if variant is None:
+        raise RuntimeError(f"PCell {pcell} of {LIBRARY} did not produce {name}")
+    # the proxy may hold the name, so the static copy is renamed once the proxy is gone
+    cell = layout.create_cell(name + "_static")
+    cell.copy_tree(variant)
+    layout.delete_cell(variant.cell_index())
+    cell.name = name
+    return cell

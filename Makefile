@@ -1,0 +1,42 @@
+# OBT library: cells, views and sign-off
+
+PYTHON := .venv/bin/python
+ENV := .venv/.installed
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all cells views lib blocks test signoff clean
+
+all: signoff
+
+$(ENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+cells: $(ENV)
+	$(PYTHON) -m obt.rules --out build/rules/sg13g2_rules.json
+	$(PYTHON) -m obt.build --out build/gds
+	$(PYTHON) -m obt.check --gds build/gds
+	$(PYTHON) -m obt.lef --gds build/gds --out build/lef
+
+# refresh the committed views from a fresh build
+views: cells
+	cp build/rules/sg13g2_rules.json rules/
+	cp build/lef/obt.lef build/lef/obt_site.lef views/lef/
+
+lib:
+	@echo "make lib: there is no characteriser yet, so no Liberty can be built" >&2
+	@exit 1
+
+blocks:
+	@echo "make blocks: no block is built yet" >&2
+	@exit 1
+
+test: $(ENV)
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/obt.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+# OpticBurstTestchip
+
+OpticBurstTestchip is a shuttle die on IHP SG13G2 that generates 1.25 Gb/s G-PON upstream bursts by itself. It is built from our own standard-cell library on a 5.04 um row (12 Metal1 tracks of 0.42 um, site `ObtSite` of 0.48 um). Every cell is a KLayout PCell in Python, drawn from a rule table taken from the kit's own DRC rule files, and is signed off with the kit's DRC and LVS.
+
+The library so far holds INV_X1 and TAP. The row template is described in `doc/template.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
+
+## Set-up
+
+Both commands work on a fresh machine; each installs the project's Python environment (`.venv`) first.
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds the rule table, every cell's GDS and LEF, runs our template check and then `signoff run signoff/obt.toml` |
+| `make test` | runs the project's tests |
+
+CI runs `bash .ci/run`, which installs what is missing, runs `make test`, then `make signoff`, prints the wall time of each step and the open items of `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off command, installed on the machine (`signoff help`); only a last line of SIGNOFF PASS is signed off |
+| KLayout (Python module `klayout`, from PyPI into `.venv`) | PCells, GDS, LEF writer, template check |
+| Magic, Netgen, KLayout, ngspice | run by `signoff` for DRC, LVS, extraction and simulation |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rule files, layer names, device models |
+
+## Targets
+
+| target | output |
+|---|---|
+| `make cells` | `build/rules/sg13g2_rules.json`, `build/gds/CELL.gds`, `build/lef/obt.lef` and `obt_site.lef` |
+| `make views` | copies the rule table and the LEF from `build/` over the committed ones |
+| `make lib` | fails for now: the characteriser is not written yet |
+| `make blocks` | fails for now: no block is built yet |
+
+Nothing under `build/` is committed. Generated files that are committed (the rule table and the LEF) name their generator on their first line, and `signoff run` holds them equal to a fresh build.
+
+## Open items
+
+`signoff/pending` lists every figure, cell, check and fault of the specification that is not met or not built yet, each with its reason. `signoff run` ends in SIGNOFF OPEN while a listed item fails, and no release is cut while the list holds a row.

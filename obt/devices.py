@@ -33,6 +33,10 @@ class Canvas:
         self.row = template.row()
         self.index = {}
 
+    @staticmethod
+    def rules():
+        return _r()
+
     def layer(self, name, purpose="drawing"):
         key = (name, purpose)
         if key not in self.index:
@@ -108,29 +112,28 @@ class Canvas:
             self.contact_column(centre, bottom, top)
         return out
 
-    def contact_column(self, centre, bottom, top):
-        rule = self.rule
-        size, space, enclosure = rule["Cnt_a"], rule["Cnt_b"], rule["Cnt_c"]
-        room = top - bottom - 2 * enclosure
-        count = (room + space) // (size + space)
-        if count < 1:
-            raise ValueError("diffusion too narrow for a contact")
-        span = count * size + (count - 1) * space
-        y = bottom + (top - bottom - span) // 2
-        y -= y % self.row.grid
-        for _ in range(count):
-            self.box("Cont", centre - size // 2, y, centre + size // 2, y + size)
-            y += size + space
-        return (bottom + (top - bottom - span) // 2, bottom + (top - bottom - span) // 2 + span)
-
     def contact_span(self, bottom, top):
+        """Lowest and highest edge of the contact column that fits [bottom, top] of diffusion."""
         rule = self.rule
         size, space, enclosure = rule["Cnt_a"], rule["Cnt_b"], rule["Cnt_c"]
         count = (top - bottom - 2 * enclosure + space) // (size + space)
+        if count < 1:
+            raise ValueError("diffusion too narrow for a contact")
         span = count * size + (count - 1) * space
         low = bottom + (top - bottom - span) // 2
         low -= low % self.row.grid
         return low, low + span
+
+    def contact_column(self, centre, bottom, top):
+        size, space = self.rule["Cnt_a"], self.rule["Cnt_b"]
+        low, high = self.contact_span(bottom, top)
+        for y in range(low, high, size + space):
+            self.box("Cont", centre - size // 2, y, centre + size // 2, y + size)
+
+    def min_length(self, width):
+        """Shortest Metal1 of this width that meets the minimum area (M1.d)."""
+        area = round(rules.load()["M1_d"] * 1e6)
+        return template.snap_up(-(-area // width), self.row.grid)
 
     def gate(self, gate, bottom, top):
         """Poly finger over [bottom, top] of diffusion, with end caps."""

@@ -6,10 +6,6 @@ from obt import template
 from obt.devices import Canvas
 
 
-def sites_for(fingers):
-    return {1: 3}.get(fingers) or 2 + fingers
-
-
 class Inverter(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
@@ -21,48 +17,54 @@ class Inverter(db.PCellDeclarationHelper):
         return f"INV(f={self.fingers}, wn={self.wn}, wp={self.wp})"
 
     def produce_impl(self):
-        if self.fingers != 1:
-            raise ValueError("only one finger is drawn so far")
-        width = sites_for(self.fingers) * template.SITE
+        fingers = self.fingers
+        if fingers < 1:
+            raise ValueError("an inverter needs at least one finger")
+        rule = Canvas.rules()
+        terms = "c" + "gc" * fingers
+        span = 2 * rule["Cnt_c"] + (fingers + 1) * rule["Cnt_a"] + fingers * (2 * rule["Cnt_f"] + rule["Gat_a"])
+        edge = template.row().edge_activ
+        width = template.snap_up(span + 2 * edge, template.SITE)
         canvas = Canvas(self.layout, self.cell, width)
-        rule, grid = canvas.rule, canvas.row.grid
+        grid = canvas.row.grid
         canvas.base()
 
-        # devices
-        terms = "cgc"
-        span = 2 * (rule["Cnt_c"] + rule["Cnt_a"] + rule["Cnt_f"]) + rule["Gat_a"]
+        # devices, sources and drains alternating
         left = (width - span) // 2
         left -= left % grid
         nmos = canvas.stack("n", left, terms, template.nm(self.wn))
         pmos = canvas.stack("p", left, terms, template.nm(self.wp))
-        gate = nmos.gates[0]
-        canvas.gate(gate, nmos.bottom, pmos.top)
+        for gate in nmos.gates:
+            canvas.gate(gate, nmos.bottom, pmos.top)
+        sources, drains = nmos.contacts[0::2], nmos.contacts[1::2]
 
         # sources to the rails
-        half = template.RAIL_WIDTH // 2
-        source, drain = nmos.contacts
-        strap = canvas.strap(source, nmos.bottom, nmos.top)
-        canvas.box("Metal1", strap[0], 0, strap[2], strap[3])
-        strap = canvas.strap(source, pmos.bottom, pmos.top)
-        canvas.box("Metal1", strap[0], strap[1], strap[2], template.HEIGHT)
+        for source in sources:
+            strap = canvas.strap(source, nmos.bottom, nmos.top)
+            canvas.box("Metal1", strap[0], 0, strap[2], strap[3])
+            strap = canvas.strap(source, pmos.bottom, pmos.top)
+            canvas.box("Metal1", strap[0], strap[1], strap[2], template.HEIGHT)
 
         # input A on track 5, reached from the first Metal2 track
         tracks = template.free_m1_tracks()
         y_a = tracks[4]
         x_m2 = template.M2_OFFSET
         landing = canvas.via_landing(x_m2, y_a)
-        height = landing[3] - landing[1]
-        a_right = max(landing[2], landing[0] + template.snap_up(rule["M1_d"] * 1000 // height + 1, grid) + 40)
+        length = canvas.min_length(landing[3] - landing[1])
+        a_right = max(landing[2], landing[0] + length)
         contact_x = a_right - rule["M1_c1"] - rule["Cnt_a"] // 2
         pad = canvas.poly_contact(contact_x, y_a)
-        canvas.box("GatPoly", pad[0], pad[1], gate[1], pad[3])
+        canvas.box("GatPoly", pad[0], pad[1], nmos.gates[-1][1], pad[3])
         canvas.pin("A", landing[0], landing[1], a_right, landing[3], (x_m2, y_a))
 
-        # output Y: drain strap with a bar on track 6 to the last Metal2 track
-        n_strap = canvas.strap(drain, nmos.bottom, nmos.top, extra=25)
-        p_strap = canvas.strap(drain, pmos.bottom, pmos.top, extra=25)
+        # output Y: drain straps joined by a bar on track 6 that reaches the last Metal2 track
         y_y = tracks[5]
         x_m2 = template.m2_tracks(width)[-1]
         landing = canvas.via_landing(x_m2, y_y)
-        canvas.pin("Y", n_strap[0], n_strap[1], n_strap[2], p_strap[3])
-        canvas.pin("Y", n_strap[0], landing[1], landing[2], landing[3], (x_m2, y_y))
+        straps = []
+        for drain in drains:
+            n_strap = canvas.strap(drain, nmos.bottom, nmos.top, extra=25)
+            p_strap = canvas.strap(drain, pmos.bottom, pmos.top, extra=25)
+            straps.append((n_strap[0], n_strap[1], n_strap[2], p_strap[3]))
+            canvas.pin("Y", *straps[-1])
+        canvas.pin("Y", straps[0][0], landing[1], max(landing[2], straps[-1][2]), landing[3], (x_m2, y_y))

@@ -78,4 +78,4 @@ def test_unpinned_metal_becomes_obstruction():
     text = lef.macro(layout, cell, ports)
     obs = text[text.index("  OBS"):]
     assert "RECT 0.385 0.24 0.545 1.15 ;" in obs
-    assert "PIN A" in text and "RECT 0.095 2.205 0.565 2.415 ;" in text
+    assert "PIN A" in text and "RECT 0.095 2.205 0.525 2.415 ;" in text

@@ -38,7 +38,8 @@ def make(layout, name):
     pcell, params = CELLS[name]
     library()
     variant = layout.create_cell(pcell, LIBRARY, params)
-    if variant is None:
+    # KLayout reports a failing produce_impl only as an empty cell
+    if variant is None or variant.bbox().empty():
         raise RuntimeError(f"PCell {pcell} of {LIBRARY} did not produce {name}")
     # the proxy may hold the name, so the static copy is renamed once the proxy is gone
     cell = layout.create_cell(name + "_static")

@@ -31,7 +31,7 @@ def test_listed_inverter_is_one_finger():
 
 def test_zero_fingers_draws_nothing():
     layout, cell = _inverter(0)
-    assert cell.bbox().empty()
+    assert cell.bbox().area() == 0
 
 
 def test_failed_pcell_is_an_error(monkeypatch):

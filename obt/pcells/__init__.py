@@ -39,7 +39,7 @@ def make(layout, name):
     library()
     variant = layout.create_cell(pcell, LIBRARY, params)
     # KLayout reports a failing produce_impl only as an empty cell
-    if variant is None or variant.bbox().empty():
+    if variant is None or variant.bbox().empty() or variant.bbox().area() == 0:
         raise RuntimeError(f"PCell {pcell} of {LIBRARY} did not produce {name}")
     # the proxy may hold the name, so the static copy is renamed once the proxy is gone
     cell = layout.create_cell(name + "_static")

@@ -9,7 +9,8 @@ import klayout.db as db
 from obt import layers, pcells, rules, template
 from obt.kit import KitError
 
-SUPPLIES = {"VSS": 0, "VDD": template.HEIGHT}
+# rail centres
+RAILS = {"VSS": 0, "VDD": template.HEIGHT}
 
 
 class CheckError(RuntimeError):
@@ -59,8 +60,11 @@ def _missing(region, box):
 
 def _boundary(view, say):
     shapes = view.region("prBoundary", "boundary", merged=False)
-    if shapes.count() != 1 or not next(iter(shapes.each())).is_box():
+    if shapes.count() != 1:
         say(f"prBoundary must be one box, found {shapes.count()} shapes")
+        return None
+    if not next(iter(shapes.each())).is_box():
+        say(f"prBoundary {_span(shapes.bbox())} is not a box")
         return None
     box = shapes.bbox()
     if box.left != 0 or box.bottom != 0:
@@ -76,7 +80,7 @@ def _rails(view, row, width, say):
     half = row.rail_width // 2
     metal = view.region("Metal1")
     pins = view.region("Metal1", "pin")
-    rails = {net: db.Box(0, y - half, width, y + half) for net, y in SUPPLIES.items()}
+    rails = {net: db.Box(0, y - half, width, y + half) for net, y in RAILS.items()}
 
     for net, box in rails.items():
         gap = _missing(metal, box)
@@ -86,7 +90,7 @@ def _rails(view, row, width, say):
         if not gap.is_empty():
             say(f"{net} rail {_span(box)} lacks Metal1 pin over {_span(gap.bbox())}")
 
-    # inner edges; a full-width strip just inside means a wider rail
+    # a full-width strip just inside a rail edge means the rail is wider
     inner = {"VSS": db.Box(0, half, width, half + row.grid),
              "VDD": db.Box(0, template.HEIGHT - half - row.grid, width, template.HEIGHT - half)}
     for net, strip in inner.items():
@@ -96,7 +100,7 @@ def _rails(view, row, width, say):
     envelope = db.Box(0, -half, width, template.HEIGHT + half)
     outside = metal - db.Region(envelope)
     if not outside.is_empty():
-        say(f"Metal1 outside the rails' extent {_span(envelope)} at {_span(outside.bbox())}")
+        say(f"Metal1 outside the cell's Metal1 extent {_span(envelope)} at {_span(outside.bbox())}")
     return rails
 
 
@@ -226,7 +230,7 @@ def check_file(path, name):
     except RuntimeError as err:
         raise CheckError(f"{path} cannot be read: {err}") from err
     cell = layout.cell(name)
-    if cell is None:
+    if cell is None or cell.is_ghost_cell():
         raise CheckError(f"{path} has no cell {name}")
     return check_cell(layout, cell)
 
@@ -246,7 +250,8 @@ def main(argv=None):
             continue
         for problem in problems:
             print(problem)
-        print(f"{name}: {len(problems)} violations" if problems else f"{name}: clean")
+        count = len(problems)
+        print(f"{name}: {count} violation{'' if count == 1 else 's'}" if problems else f"{name}: clean")
         if problems:
             status = max(status, 1)
     return status

@@ -217,6 +217,10 @@ def check_cell(layout, cell):
                 ("GatPoly", row.edge_poly, db.Region()),
                 ("Cont", cont_reach, db.Region())]
     _sides(view, width, extent, keepouts, say)
+
+    # P+ Activ in the pSD band keeps pSD.c from the sides
+    outside_band = db.Region(extent) - db.Region(db.Box(extent.left, row.psd_bottom, extent.right, row.psd_top))
+    _sides(view, width, extent, [("Activ", row.edge_pactiv, outside_band)], say)
     return problems
 
 

@@ -44,6 +44,7 @@ class Row:
     edge_metal: int
     edge_activ: int
     edge_poly: int
+    edge_pactiv: int
 
     @property
     def nmos_max_width(self):
@@ -103,6 +104,8 @@ def derive(table):
         edge_metal=snap_up(r["M1_b"], 2 * grid) // 2,
         edge_activ=snap_up(r["Act_b"], 2 * grid) // 2,
         edge_poly=snap_up(r["Gat_b"], 2 * grid) // 2,
+        # the PMOS pSD band stops at the cell side, so a cell on its own needs pSD.c there
+        edge_pactiv=r["pSD_c"],
     )
 
 

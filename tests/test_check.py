@@ -141,6 +141,7 @@ AT_LIMIT = {
     "activ_at_keepout": _add("Activ", (WIDTH - ROW.edge_activ - 200, FREE_Y, WIDTH - ROW.edge_activ, FREE_Y + 200)),
     "poly_at_keepout": _add("GatPoly", (ROW.edge_poly, FREE_Y, ROW.edge_poly + 130, FREE_Y + 300)),
     "cont_at_keepout": _add("Cont", (WIDTH - CONT_REACH - 160, FREE_Y, WIDTH - CONT_REACH, FREE_Y + 160)),
+    "pactiv_at_keepout": _add("Activ", (ROW.edge_pactiv, 3000, ROW.edge_pactiv + 200, 3200)),
 }
 
 
@@ -190,6 +191,8 @@ FAULTS = {
                             "Metal1 within 0.09 um of the right side"),
     "activ_in_keepout": (_add("Activ", (WIDTH - 300, FREE_Y, WIDTH - ROW.edge_activ + 5, FREE_Y + 200)),
                          "Activ within 0.105 um of the right side"),
+    "pactiv_in_keepout": (_add("Activ", (WIDTH - ROW.edge_pactiv - 200, 3000, WIDTH - ROW.edge_pactiv + 5, 3200)),
+                          "Activ within 0.18 um of the right side"),
     "poly_in_keepout": (_add("GatPoly", (ROW.edge_poly - 5, FREE_Y, ROW.edge_poly + 125, FREE_Y + 300)),
                         "GatPoly within 0.09 um of the left side"),
     "cont_in_keepout": (_add("Cont", (CONT_REACH - 5, FREE_Y, CONT_REACH + 155, FREE_Y + 160)),

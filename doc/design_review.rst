@@ -1,0 +1,169 @@
+Design review
+=============
+
+The first table lists the faults that the plan's design review found before any
+design work started, with the change each one made to the plan. Where the test
+that covers a fault does not exist yet, the last column names the pending row
+that stands for it until the test lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With one select flop fanned out through BUF_X8 to all eight MUX2_X1
+       leaves, the load select misses setup by 0.12 to 0.15 ns at the slow
+       corner. A word-rate enable that reaches 64 flops misses by 0.31 ns.
+     - high
+     - Each leaf select is driven by its own flop placed beside the leaf, so
+       every select net has a fanout of one. Word-rate logic moves to the
+       bit clock divided by eight, and DFFR_X1 and MUX2_X1 are sized for this
+       path. A half-rate tree is the fallback. The one-hot ring that first fed
+       the select flops is replaced by the common load of case c below.
+     - `obt:spec:serialiser_bit_errors`, which stays pending with its
+       measured figure until the full-rate serialiser or the half-rate
+       fallback closes
+   * - 2
+     - Nothing on the die gives a known 1.25 GHz bit clock. A free-running
+       ring moves between 0.78 and 1.85 GHz over the corners, and the CMOS
+       CLK pad delays a falling edge 0.55 ns more than a rising one at the
+       slow corner, which swallows the low phase of a 0.8 ns clock.
+     - high
+     - The bit clock enters on FCLK through sg13g2_IOPadAnalog at core levels
+       into our own receiver. The CLK pad carries only the slow
+       configuration, readout and shift-chain clock. A trimmed on-chip ring
+       as the bit clock moves to the growth list.
+     - `obt:spec:fclk_duty_error`
+   * - 3
+     - The central five cells include no buffer or tie cell, so the stock
+       flow stops at port buffering, resizing and clock tree synthesis, and a
+       constant input has nothing to connect to. A gap in a row also leaves
+       two NWells closer than NW.b (0.62 um).
+     - high
+     - The first block runs with no port buffering, resizing or clock tree
+       synthesis. Its clock tree is INV_X1 written into the RTL, its RTL has
+       no constants, and TAP fills every gap. NWell and the tap strips run
+       across every cell.
+     - `obt:routed` for the block. The abutment part is covered by the
+       abutment check in `signoff run`, which passes for every pair of
+       INV_X1 and TAP.
+   * - 4
+     - CI cannot finish in 60 minutes. Bisecting 7 by 7 constraint tables at
+       three corners takes about 44 core-minutes, and one gate-level run of a
+       128,000-bit payload takes about 14 minutes, repeated for each planted
+       fault on a freshly routed core.
+     - high
+     - One transient run serves a whole table row (seven loads at once), and
+       constraint tables are 5 by 5, found by a parallel offset search. RTL
+       faults run on a short case (PRBS-7, 256-bit payload, three bursts) on a
+       netlist synthesised again for the fault. CI prints each step's time
+       against a budget.
+     - `review:ci_budget`
+   * - 5
+     - The run-length check took the first payload bit to be a one. With the
+       LFSR running on between bursts, a later payload starts with a zero, so
+       a good design shows 13 zeros and fails while a preamble one zero short
+       passes.
+     - medium
+     - Each burst is checked by position from the first one after the gap
+       (bits 0 to 11 ones, 12 to 23 zeros). The spacing of the reset pulses
+       must equal the burst length, which exposes an off-by-one count even
+       when the neighbouring payload bit has the same value.
+     - `review:runlength_position`
+   * - 6
+     - The loopback deserialiser, captured on the serialiser's load enable,
+       holds bits of two neighbouring words. About half the words miscompare
+       and the error counter saturates on a good die.
+     - medium
+     - The deserialiser captures its word later than the serialiser's load by
+       the latency of the shift register, and the checker's generator is
+       delayed by whole words.
+     - `review:loopback_phase`
+   * - 7
+     - The AUX pad cannot shift the error count out at 1.25 Gb/s, and
+       switching the bit clock through a multiplexer between unrelated clocks
+       makes runt pulses. These upset the checker and can leave an LFSR stuck
+       in the all-zero state.
+     - medium
+     - The bit clock has no multiplexer. A synchronised freeze stops the
+       checker and counter, and the frozen count is captured into the
+       SDFFR_X1 readout chain on CLK. Both LFSRs and the model reload the
+       seed from the all-zero state.
+     - `review:freeze_readout`
+   * - 8
+     - A short ring (five stages, near 3.9 GHz at the fast corner) toggles
+       faster than its DFFR_X1 divider can follow, and the divided output at
+       the slow corner can exceed what the AUX pad drives into 10 pF.
+     - medium
+     - Ring length and divider ratio are set in the chip description. The
+       validator accepts only values for which the fast-corner ring period is
+       at least twice the DFFR_X1 toggle period and the divided slow-corner
+       output stays within the AUX pad's rate.
+     - `review:ring_divider`
+   * - 9
+     - The chip description took values that give no usable burst. A run of
+       zeros merges with the dark gap, guard 32 with reset 16 at offset 20
+       puts the pulse over the next preamble, and guard 33 has no whole-bit
+       half.
+     - medium
+     - The validator requires a run value of 1, twice the reset equal to the
+       guard, offset plus reset no greater than the guard, a run longer than
+       72 and a serialiser ratio of 8.
+     - `review:chip_yaml_rules`
+
+Cases from the second review of the plan
+----------------------------------------
+
+The parts below are not built yet, so no simulation of them has been run. Each
+fix is written as a design rule in the die's design document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a
+     - The error count cannot be frozen and read without upsetting the
+       configuration. Freeze is a stage of the SDFFR_X1 chain, so shifting
+       the count out moves the freeze, ring-enable and AUX-select bits in
+       mid-count, and RST_N clears the count. Deriving freeze from SE does not
+       help because SE is low on the capture edge.
+     - high
+     - Every configuration bit gets a holding DFFR_X1 that loads only on a CLK
+       edge with SE low and is not reset by RST_N. Freeze, AUX select and the
+       enables come from the holding flops. The test shifts out a readout
+       that differs from the configuration in force.
+     - `review2:config_holding`
+   * - b
+     - No row fails when the routed core misses setup or hold. Icarus sees no
+       wire delay, the ngspice rows cover one ring and the serialiser only,
+       and no bar is set on OpenSTA slack, so a fast-corner hold miss in the
+       shift chain or the deserialiser would pass.
+     - high
+     - Project rows require non-negative worst setup and hold slack on the
+       routed obt_core with extracted parasitics at all three corners. The
+       extracted serialiser is hardened as a macro that the chip places
+       unchanged.
+     - `review2:core_slack`
+   * - c
+     - A one-hot ring on the eight load selects loads each stage in a
+       different bit period. Loaded in order, every word bit but the last is
+       overwritten before it leaves, and no other order works, because the
+       exit slots of the eight bits add up to 0 mod 8 while eight different
+       slots add up to 28, which is 4 mod 8.
+     - high
+     - All eight leaves load in the same bit period. Their selects come from
+       eight identical DFFR_X1 copies of one load pulse, fed through a
+       registered fanout tree, all inside the extracted serialiser. This
+       replaces the one-hot ring of finding 1, and the copies keep its fanout
+       of one.
+     - `review2:serialiser_common_load`

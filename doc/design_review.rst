@@ -119,7 +119,11 @@ that stands for it until the test lands.
 Cases from the second review of the plan
 ----------------------------------------
 
-The parts below are not built yet, so no simulation of them has been run. Each
+The parts below are not built yet. Cases a and b follow from reading the plan,
+and no simulation of them has been run. Case c was run on a bit-level model of
+the serialiser register (``python3 benches/serialiser_load.py``): of the 40,320
+one-hot load orders none sends more than seven of the eight bits of a word,
+loading in stage order sends only bit 7, and a common load sends all eight. Each
 fix is written as a design rule in the die's design document.
 
 .. list-table::

@@ -1,6 +1,6 @@
 # The die
 
-The OpticBurstTestchip die is a G-PON upstream burst generator on SG13G2, built from our own cells. Word-rate logic makes the bursts (preamble, PRBS payload, long run, guard gap), and an 8:1 serialiser on the 1.25 GHz bit clock from FCLK sends them to DATA, with the reset pulse on BRST through a second serialiser. A loopback deserialiser and checker count the errors in the on-chip stream. A configuration and readout chain of SDFFR_X1 on the slow CLK sets the die up and brings the error count out on AUX. None of the die is built yet, so nothing below has been simulated and none of the runs named here exists yet.
+The OpticBurstTestchip die is a G-PON upstream burst generator on SG13G2, built from our own cells. Word-rate logic makes the bursts (preamble, PRBS payload, long run, guard gap), and an 8:1 serialiser on the 1.25 GHz bit clock from FCLK sends them to DATA, with the reset pulse on BRST through a second serialiser. A loopback deserialiser and checker count the errors in the on-chip stream. A configuration and readout chain of SDFFR_X1 on the slow CLK sets the die up and brings the error count out on AUX. None of the die is built yet, and none of the runs named as tests here exists yet. The only thing run so far is a bit-level model of the serialiser register (`benches/serialiser_load.py`), quoted under Serialiser load.
 
 The three rules below were changed by the second review of the plan.
 
@@ -19,7 +19,7 @@ The depth of the tree delays the load by a whole number of bit periods, which we
 
 The load tree and its copies are part of the serialiser macro, so the extracted simulation includes them and no select is ideal. The BRST serialiser is a second copy of the same macro.
 
-A one-hot ring of select flops, loading one stage a period, does not work. With the stages loaded in order, each bit moves into the next stage just as that stage loads, so every bit but the last is overwritten. No other order works either. A bit leaves in the slot given by its load period plus its distance from the end, and over the eight bits these add up to 0 mod 8, while eight different slots add up to 28, which is 4 mod 8.
+A one-hot ring of select flops, loading one stage a period, does not work. With the stages loaded in order, each bit moves into the next stage just as that stage loads, so every bit but the last is overwritten. No other order works either. A bit leaves in the slot given by its load period plus its distance from the end, and over the eight bits these add up to 0 mod 8, while eight different slots add up to 28, which is 4 mod 8. The bit-level model runs all 40,320 orders: none sends more than seven of the eight bits of a word, the order of the stages sends only bit 7, and a common load sends all eight.
 
 **Test.** ngspice runs on the klayout-pex extraction of the serialiser macro with its own divider and load tree at 1.25 Gb/s, at the typical and slow corners, and compares every bit with the reference model. The locked rows require zero bit errors over at least 256 bits (`serialiser_bit_errors`, `serialiser_bits_compared`). A lost bit shows as an error, so a staggered load fails these rows. Until that run exists the pending row `review2:serialiser_common_load` stands for it.
 

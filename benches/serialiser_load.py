@@ -8,6 +8,8 @@ STAGES = 8
 
 def sent(phases, words=6):
     """Bits at the pad, one a bit period, tagged (word, index); stage 7 drives the pad."""
+    if len(phases) != STAGES or any(p not in range(STAGES) for p in phases):
+        raise ValueError(f"need one load slot from 0 to {STAGES - 1} for each of {STAGES} stages: {phases!r}")
     register = [None] * STAGES
     out = []
     for period in range(STAGES * words):

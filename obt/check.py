@@ -17,9 +17,7 @@ class CheckError(RuntimeError):
     pass
 
 
-def _um(value):
-    text = f"{value * template.DBU:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
+_um = template.um_text
 
 
 def _span(box):

@@ -89,8 +89,8 @@ class Canvas:
         if bottom < (row.nmos_bottom if kind == "n" else row.pmos_bottom) or \
                 top > (row.nmos_top if kind == "n" else row.pmos_top):
             raise ValueError(f"{kind}mos of {w} nm does not fit its band")
-        if terms[0] == "g" or terms[-1] == "g":
-            raise ValueError("a stack begins and ends with diffusion")
+        if terms[0] != "c" or terms[-1] != "c":
+            raise ValueError("a stack begins and ends with contacted diffusion")
 
         out = Stack(kind, bottom, top, left, left)
         x = left

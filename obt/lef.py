@@ -38,9 +38,7 @@ def port_directions(cdl_path, cell):
     return [(port, DIRECTIONS[info[port]]) for port in ports]
 
 
-def _um(value):
-    text = f"{value * template.DBU:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
+_um = template.um_text
 
 
 def _rects(region):

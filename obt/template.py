@@ -24,6 +24,12 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
+def um_text(value_nm):
+    """nm as um text without trailing zeros, as LEF and reports print it."""
+    text = f"{value_nm * DBU:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
 @dataclass(frozen=True)
 class Row:
     grid: int

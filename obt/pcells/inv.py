@@ -61,10 +61,12 @@ class Inverter(db.PCellDeclarationHelper):
         y_y = tracks[5]
         x_m2 = template.m2_tracks(width)[-1]
         landing = canvas.via_landing(x_m2, y_y)
+        wide = rule["V1_a"] // 2 + rule["V1_c"] - rule["Cnt_a"] // 2
         straps = []
         for drain in drains:
-            n_strap = canvas.strap(drain, nmos.bottom, nmos.top, extra=25)
-            p_strap = canvas.strap(drain, pmos.bottom, pmos.top, extra=25)
+            # drain straps as wide as a Via1 landing
+            n_strap = canvas.strap(drain, nmos.bottom, nmos.top, extra=wide)
+            p_strap = canvas.strap(drain, pmos.bottom, pmos.top, extra=wide)
             straps.append((n_strap[0], n_strap[1], n_strap[2], p_strap[3]))
             canvas.pin("Y", *straps[-1])
         canvas.pin("Y", straps[0][0], landing[1], max(landing[2], straps[-1][2]), landing[3], (x_m2, y_y))

@@ -39,3 +39,32 @@ def test_failed_pcell_is_an_error(monkeypatch):
     layout = db.Layout()
     with pytest.raises(RuntimeError, match="did not produce INV_X0"):
         pcells.make(layout, "INV_X0")
+
+
+def _canvas():
+    from obt.devices import Canvas
+    layout = db.Layout()
+    layout.dbu = template.DBU
+    return Canvas(layout, layout.create_cell("T"), 4 * template.SITE)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_device_fills_its_band_and_no_more(kind):
+    row = template.row()
+    band = row.nmos_max_width if kind == "n" else row.pmos_max_width
+    _canvas().stack(kind, 300, "cgc", band)
+    with pytest.raises(ValueError, match="does not fit"):
+        _canvas().stack(kind, 300, "cgc", band + 5)
+
+
+@pytest.mark.parametrize("terms", ["gcg", "cgs", "cgx"])
+def test_bad_stack_terms_fail(terms):
+    with pytest.raises(ValueError):
+        _canvas().stack("n", 300, terms, 740)
+
+
+def test_shared_diffusion_puts_gates_at_poly_space():
+    stack = _canvas().stack("n", 300, "cgsgc", 740)
+    (first, second) = stack.gates
+    assert second[0] - first[1] == template.nm(0.18)
+    assert len(stack.contacts) == 2

@@ -1,14 +1,27 @@
 """Shared device generator: row base, MOS stacks, contacts, poly and Metal1."""
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 import klayout.db as db
 
 from obt import layers, rules, template
 
 
+@lru_cache(maxsize=None)
 def _r():
     return {name: template.nm(value) for name, value in rules.load().items()}
+
+
+class CellPCell(db.PCellDeclarationHelper):
+    """PCell base: a drawing that fails leaves an empty cell, never a partial one."""
+
+    def produce_impl(self):
+        try:
+            self.draw()
+        except Exception:
+            self.cell.clear()
+            raise
 
 
 @dataclass
@@ -30,6 +43,7 @@ class Canvas:
         self.cell = cell
         self.width = width
         self.rule = _r()
+        self.area = {name: round(rules.load()[name] * 1e6) for name in ("M1_d",)}
         self.row = template.row()
         self.index = {}
 
@@ -132,8 +146,7 @@ class Canvas:
 
     def min_length(self, width):
         """Shortest Metal1 of this width that meets the minimum area (M1.d)."""
-        area = round(rules.load()["M1_d"] * 1e6)
-        return template.snap_up(-(-area // width), self.row.grid)
+        return template.snap_up(-(-self.area["M1_d"] // width), self.row.grid)
 
     def gate(self, gate, bottom, top):
         """Poly finger over [bottom, top] of diffusion, with end caps."""

@@ -64,15 +64,11 @@ def _pins(layout, cell, metal):
             if shape.is_text():
                 labels.append((shape.text.string, shape.text.trans.disp))
     for polygon in db.Region(cell.begin_shapes_rec(pin_layer)).merged().each():
-        names = {name for name, point in labels if polygon.inside(point) or _on_edge(polygon, point)}
+        names = {name for name, point in labels if polygon.inside(point)}
         if len(names) > 1:
             raise LefError(f"{cell.name}: one {metal} pin shape carries labels {sorted(names)}")
         nets.setdefault(names.pop() if names else None, db.Region()).insert(polygon)
     return nets
-
-
-def _on_edge(polygon, point):
-    return any(edge.contains(point) for edge in polygon.each_edge())
 
 
 def macro(layout, cell, ports):

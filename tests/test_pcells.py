@@ -68,3 +68,26 @@ def test_shared_diffusion_puts_gates_at_poly_space():
     (first, second) = stack.gates
     assert second[0] - first[1] == template.nm(0.18)
     assert len(stack.contacts) == 2
+
+
+def test_pmos_too_wide_for_the_bars_draws_nothing():
+    pcells.library()
+    layout = db.Layout()
+    layout.dbu = template.DBU
+    cell = layout.create_cell("INV", pcells.LIBRARY, {"fingers": 1, "wn": 0.74, "wp": 1.94})
+    assert cell.bbox().area() == 0
+
+
+def test_widest_pmos_keeps_metal1_space_to_the_y_bar():
+    # the next 5 nm adds a contact row, which brings the source strap 0.17 um nearer
+    pcells.library()
+    layout = db.Layout()
+    layout.dbu = template.DBU
+    widths = [round(1.12 + 0.005 * k, 3) for k in range(0, 165)]
+    drawn = [w for w in widths
+             if layout.create_cell("INV", pcells.LIBRARY, {"fingers": 1, "wn": 0.74, "wp": w}).bbox().area()]
+    widest = max(drawn)
+    assert widest < widths[-1] and round(widest + 0.005, 3) not in drawn
+    cell = layout.create_cell("INV", pcells.LIBRARY, {"fingers": 1, "wn": 0.74, "wp": widest})
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*layers.gds("Metal1"))))
+    assert metal.space_check(template.nm(0.18)).is_empty()

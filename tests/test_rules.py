@@ -60,19 +60,11 @@ def test_unknown_kit_fails():
         rules.build("nokit")
 
 
-def test_table_without_generator_line_fails(tmp_path):
+@pytest.mark.parametrize("key, message", [("generator", "generator"), ("Gat_c", "Gat_c")])
+def test_table_missing_an_entry_fails(tmp_path, key, message):
     path = tmp_path / "table.json"
     table = json.loads(rules.TABLE.read_text())
-    del table["generator"]
+    del table[key]
     path.write_text(json.dumps(table))
-    with pytest.raises(rules.RuleError, match="generator"):
-        rules.load(path)
-
-
-def test_table_missing_a_rule_fails(tmp_path):
-    path = tmp_path / "table.json"
-    table = json.loads(rules.TABLE.read_text())
-    del table["Gat_c"]
-    path.write_text(json.dumps(table))
-    with pytest.raises(rules.RuleError, match="Gat_c"):
+    with pytest.raises(rules.RuleError, match=message):
         rules.load(path)

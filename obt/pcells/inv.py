@@ -1,12 +1,10 @@
 """Inverter with one gate column per finger."""
 
-import klayout.db as db
-
 from obt import template
-from obt.devices import Canvas
+from obt.devices import Canvas, CellPCell
 
 
-class Inverter(db.PCellDeclarationHelper):
+class Inverter(CellPCell):
     def __init__(self):
         super().__init__()
         self.param("fingers", self.TypeInt, "Gate fingers", default=1)
@@ -16,7 +14,7 @@ class Inverter(db.PCellDeclarationHelper):
     def display_text_impl(self):
         return f"INV(f={self.fingers}, wn={self.wn}, wp={self.wp})"
 
-    def produce_impl(self):
+    def draw(self):
         fingers = self.fingers
         if fingers < 1:
             raise ValueError("an inverter needs at least one finger")
@@ -61,6 +59,12 @@ class Inverter(db.PCellDeclarationHelper):
         y_y = tracks[5]
         x_m2 = template.m2_tracks(width)[-1]
         landing = canvas.via_landing(x_m2, y_y)
+
+        # the A and Y bars run between the source straps, so wide devices would short them
+        n_top = canvas.strap(sources[0], nmos.bottom, nmos.top)[3]
+        p_bottom = canvas.strap(sources[0], pmos.bottom, pmos.top)[1]
+        if pad[1] - n_top < rule["M1_b"] or p_bottom - landing[3] < rule["M1_b"]:
+            raise ValueError(f"wn {self.wn} or wp {self.wp} leaves no room for the A and Y bars")
         wide = rule["V1_a"] // 2 + rule["V1_c"] - rule["Cnt_a"] // 2
         straps = []
         for drain in drains:

@@ -1,12 +1,10 @@
 """TAP: one site of rails, tap strips and wells."""
 
-import klayout.db as db
-
 from obt import template
-from obt.devices import Canvas
+from obt.devices import Canvas, CellPCell
 
 
-class Tap(db.PCellDeclarationHelper):
+class Tap(CellPCell):
     def __init__(self):
         super().__init__()
         self.param("sites", self.TypeInt, "Width in sites", default=1)
@@ -14,6 +12,6 @@ class Tap(db.PCellDeclarationHelper):
     def display_text_impl(self):
         return f"TAP({self.sites})"
 
-    def produce_impl(self):
+    def draw(self):
         canvas = Canvas(self.layout, self.cell, self.sites * template.SITE)
         canvas.base()

@@ -175,3 +175,244 @@ class Canvas:
         rule = self.rule
         half = rule["V1_a"] // 2
         return (x - half - rule["V1_c1"], y - half - rule["V1_c"], x + half + rule["V1_c1"], y + half + rule["V1_c"])
+
+    def landing_x(self, bar, y, near):
+        """x of the Metal2 track nearest to near whose Via1 landing at height y lies inside bar."""
+        fits = [x for x in template.m2_tracks(self.width)
+                if bar[0] <= self.via_landing(x, y)[0] and self.via_landing(x, y)[2] <= bar[2]]
+        if not fits:
+            raise ValueError(f"no Via1 landing on a Metal2 track fits {bar}")
+        return min(fits, key=lambda x: abs(x - near))
+
+    @property
+    def pad_reach(self):
+        """Farthest that a poly contact pad can sit off its gate and still cover it."""
+        return (self.rule["Cnt_a"] + 2 * self.rule["Cnt_d"] - self.rule["Gat_a"]) // 2
+
+    # columns of gates and contacts
+    def place(self, columns, left=None):
+        """Draws the columns' diffusion, contacts and gates; left is the x of the first Activ edge,
+        default centred in the cell."""
+        placed = Placement(columns, self.rule, self.row)
+        lows = [placed.extent(row)[0] for row in Placement.ROWS if placed.extent(row)]
+        highs = [placed.extent(row)[1] for row in Placement.ROWS if placed.extent(row)]
+        if left is None:
+            left = (self.width - (max(highs) - min(lows))) // 2
+            left -= left % self.row.grid
+        placed.shifted(left - min(lows))
+
+        for row in Placement.ROWS:
+            for island in placed.islands[row]:
+                self.box("Activ", island.left, island.bottom, island.right, island.top)
+                for i in island.columns:
+                    if isinstance(placed.item(i, row), C):
+                        self.contact_column(placed.x[i], island.bottom, island.top)
+
+        cap = self.rule["Gat_c"]
+        for i, (n_item, p_item) in enumerate(placed.columns):
+            x0, x1 = placed.gate_span(i, "n")
+            if isinstance(n_item, G) and isinstance(p_item, G) and n_item.net == p_item.net:
+                self.box("GatPoly", x0, placed.island_of[("n", i)].bottom - cap,
+                         x1, placed.island_of[("p", i)].top + cap)
+                continue
+            for row, item in (("n", n_item), ("p", p_item)):
+                if isinstance(item, G):
+                    island = placed.island_of[(row, i)]
+                    self.box("GatPoly", x0, island.bottom - cap, x1, island.top + cap)
+        return placed
+
+    def diffusion_strap(self, placed, column, row, to=None, extra=0):
+        """Metal1 over a contact column, stretched to y = to where given; returns the box."""
+        island = placed.island_of[(row, column)]
+        box = list(self.strap(placed.x[column], island.bottom, island.top, extra))
+        if to is not None:
+            box[1], box[3] = min(box[1], to), max(box[3], to)
+        self.box("Metal1", *box)
+        return tuple(box)
+
+    def gate_pad(self, placed, column, row, y, dx=0, across=False):
+        """Poly contact on the gate of a column at height y, its pad dx off the gate; the gate's
+        poly is stretched to the pad. The Metal1 cover has its end caps along y, or along x when
+        across is set. Returns the cover."""
+        rule = self.rule
+        x0, x1 = placed.gate_span(column, row)
+        island = placed.island_of[(row, column)]
+        reach = self.pad_reach
+        if abs(dx) > reach:
+            raise ValueError(f"pad {dx} nm off the gate does not cover it")
+        c = rule["Cnt_a"] // 2
+        pad = c + rule["Cnt_d"]
+        if y - pad < island.bottom - rule["Gat_c"]:
+            self.box("GatPoly", x0, y - pad, x1, island.bottom)
+        elif y + pad > island.top + rule["Gat_c"]:
+            self.box("GatPoly", x0, island.top, x1, y + pad)
+        x = placed.x[column] + dx
+        self.poly_contact(x, y)
+        if across:
+            cover = (x - c - rule["M1_c1"], y - c, x + c + rule["M1_c1"], y + c)
+        else:
+            cover = (x - c, y - c - rule["M1_c1"], x + c, y + c + rule["M1_c1"])
+        self.box("Metal1", *cover)
+        return cover
+
+    def wire(self, points, layer="Metal1", width=None):
+        """Manhattan path through points with square ends; returns the boxes."""
+        width = width or self.rule["M1_a"]
+        half = width // 2
+        boxes = []
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError(f"wire segment ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
+            box = (min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+            self.box(layer, *box)
+            boxes.append(box)
+        return boxes
+
+
+@dataclass(frozen=True)
+class G:
+    """A gate of net in its row; w in um."""
+    net: str
+    w: float
+
+
+@dataclass(frozen=True)
+class C:
+    """A contact column on diffusion, of net."""
+    net: str
+
+
+@dataclass
+class Island:
+    row: str
+    bottom: int
+    top: int
+    left: int = 0
+    right: int = 0
+    columns: list = field(default_factory=list)
+
+
+def middle(box):
+    return (box[0] + box[2]) // 2
+
+
+class Placement:
+    """Columns of gates and contacts across the NMOS and PMOS rows, left to right.
+
+    Each column is a pair (n item, p item), an item being G, C or None. In a row, two gates in a
+    row share diffusion, a gate and a contact are contacted diffusion, and two contacts in a row
+    end one diffusion island and start the next. Islands are rail-aligned and all gates of one
+    island have its width.
+    """
+
+    ROWS = ("n", "p")
+
+    def __init__(self, columns, rule, row):
+        self.columns = [tuple(column) for column in columns]
+        self.rule = rule
+        self.template_row = row
+        self.islands = {"n": [], "p": []}
+        self.island_of = {}
+        self.x = self._centres()
+        self._islands()
+
+    def _half(self, item):
+        return self.rule["Gat_a"] // 2 if isinstance(item, G) else self.rule["Cnt_a"] // 2
+
+    def _space(self, before, after):
+        rule = self.rule
+        if isinstance(before, G) and isinstance(after, G):
+            return rule["Gat_b"]
+        if isinstance(before, C) and isinstance(after, C):
+            return 2 * rule["Cnt_c"] + rule["Act_b"]
+        return rule["Cnt_f"]
+
+    def _centres(self):
+        if not self.columns:
+            raise ValueError("a placement needs at least one column")
+        last = {row: None for row in self.ROWS}
+        centres = []
+        for index, column in enumerate(self.columns):
+            if len(column) != 2 or column == (None, None):
+                raise ValueError(f"column {index} must hold an item in at least one row: {column!r}")
+            x = centres[-1] if centres else 0
+            for row, item in zip(self.ROWS, column):
+                if item is None:
+                    continue
+                if not isinstance(item, (G, C)):
+                    raise ValueError(f"column {index}: unknown item {item!r}")
+                if last[row] is not None:
+                    prev_x, prev = last[row]
+                    x = max(x, prev_x + self._half(prev) + self._space(prev, item) + self._half(item))
+            for row, item in zip(self.ROWS, column):
+                if item is not None:
+                    last[row] = (x, item)
+            centres.append(x)
+        return centres
+
+    def _items(self, row):
+        slot = self.ROWS.index(row)
+        return [(i, column[slot]) for i, column in enumerate(self.columns) if column[slot] is not None]
+
+    def _islands(self):
+        rule, template_row = self.rule, self.template_row
+        for row in self.ROWS:
+            items = self._items(row)
+            if not items:
+                continue
+            groups, current = [], []
+            for i, item in items:
+                if current and isinstance(item, C) and isinstance(current[-1][1], C):
+                    groups.append(current)
+                    current = []
+                current.append((i, item))
+            groups.append(current)
+            for group in groups:
+                first, last = group[0], group[-1]
+                if not (isinstance(first[1], C) and isinstance(last[1], C)):
+                    raise ValueError(f"{row} island at column {first[0]} must begin and end with a contact")
+                widths = {template.nm(item.w) for _, item in group if isinstance(item, G)}
+                if len(widths) != 1:
+                    raise ValueError(f"{row} island at column {first[0]} needs gates of one width, has {sorted(widths)}")
+                w = widths.pop()
+                if row == "n":
+                    bottom, top = template_row.nmos_bottom, template_row.nmos_bottom + w
+                    limit = template_row.nmos_top
+                else:
+                    bottom, top = template_row.pmos_top - w, template_row.pmos_top
+                    limit = template_row.pmos_bottom
+                if (row == "n" and top > limit) or (row == "p" and bottom < limit):
+                    raise ValueError(f"{row}mos of {w} nm at column {first[0]} does not fit its band")
+                island = Island(row, bottom, top,
+                                self.x[first[0]] - self._half(first[1]) - rule["Cnt_c"],
+                                self.x[last[0]] + self._half(last[1]) + rule["Cnt_c"],
+                                [i for i, _ in group])
+                self.islands[row].append(island)
+                for i, _ in group:
+                    self.island_of[(row, i)] = island
+
+    def item(self, column, row):
+        return self.columns[column][self.ROWS.index(row)]
+
+    def extent(self, row):
+        """Leftmost and rightmost Activ of a row, or None."""
+        islands = self.islands[row]
+        return (islands[0].left, islands[-1].right) if islands else None
+
+    def shifted(self, dx):
+        self.x = [x + dx for x in self.x]
+        for islands in self.islands.values():
+            for island in islands:
+                island.left += dx
+                island.right += dx
+        return self
+
+    def gate_span(self, column, row):
+        """x range of the gate's poly over diffusion."""
+        half = self.rule["Gat_a"] // 2
+        return self.x[column] - half, self.x[column] + half
+
+    def terminals(self, net):
+        """(column, row) of every item of the net."""
+        return [(i, row) for i, column in enumerate(self.columns) for row, item in zip(self.ROWS, column)
+                if item is not None and item.net == net]

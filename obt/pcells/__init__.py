@@ -2,8 +2,11 @@
 
 import klayout.db as db
 
+from obt.pcells.dffr import Dffr
 from obt.pcells.inv import Inverter
+from obt.pcells.mux2 import Mux2
 from obt.pcells.tap import Tap
+from obt.pcells.xor2 import Xor2
 
 LIBRARY = "OBT"
 
@@ -11,6 +14,7 @@ LIBRARY = "OBT"
 CELLS = {
     "INV_X1": ("INV", {"fingers": 1, "wn": 0.74, "wp": 1.12}),
     "TAP": ("TAP", {}),
+    "XOR2_X1": ("XOR2", {"wn_nor": 0.42, "wp_nor": 0.84, "wn_aoi": 0.74, "wp_aoi": 1.12}),
 }
 
 
@@ -20,6 +24,9 @@ class ObtLibrary(db.Library):
         self.layout().dbu = 0.001
         self.layout().register_pcell("INV", Inverter())
         self.layout().register_pcell("TAP", Tap())
+        self.layout().register_pcell("XOR2", Xor2())
+        self.layout().register_pcell("MUX2", Mux2())
+        self.layout().register_pcell("DFFR", Dffr())
         self.register(LIBRARY)
 
 

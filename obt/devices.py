@@ -271,15 +271,17 @@ class Canvas:
 
 @dataclass(frozen=True)
 class G:
-    """A gate of net in its row; w in um."""
+    """A gate of net in its row; w in um, space in nm more than the rules need before it."""
     net: str
     w: float
+    space: int = 0
 
 
 @dataclass(frozen=True)
 class C:
     """A contact column on diffusion, of net."""
     net: str
+    space: int = 0
 
 
 @dataclass
@@ -343,7 +345,7 @@ class Placement:
                     raise ValueError(f"column {index}: unknown item {item!r}")
                 if last[row] is not None:
                     prev_x, prev = last[row]
-                    x = max(x, prev_x + self._half(prev) + self._space(prev, item) + self._half(item))
+                    x = max(x, prev_x + self._half(prev) + self._space(prev, item) + item.space + self._half(item))
             for row, item in zip(self.ROWS, column):
                 if item is not None:
                     last[row] = (x, item)

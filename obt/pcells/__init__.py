@@ -15,6 +15,7 @@ CELLS = {
     "INV_X1": ("INV", {"fingers": 1, "wn": 0.74, "wp": 1.12}),
     "TAP": ("TAP", {}),
     "XOR2_X1": ("XOR2", {"wn_nor": 0.42, "wp_nor": 0.84, "wn_aoi": 0.74, "wp_aoi": 1.12}),
+    "MUX2_X1": ("MUX2", {"wn": 0.74, "wp": 1.12, "wn_sel": 0.42, "wp_sel": 0.64, "wn_out": 0.74, "wp_out": 1.12}),
 }
 
 

@@ -1,0 +1,12 @@
+// MUX2_X1 functional model
+`timescale 1ns / 1ps
+`celldefine
+module MUX2_X1 (A0, A1, S, Y);
+  input A0;
+  input A1;
+  input S;
+  output Y;
+
+  assign Y = S ? A1 : A0;
+endmodule
+`endcelldefine

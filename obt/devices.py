@@ -200,6 +200,11 @@ class Canvas:
             left = (self.width - (max(highs) - min(lows))) // 2
             left -= left % self.row.grid
         placed.shifted(left - min(lows))
+        for row, keep in (("n", self.row.edge_activ), ("p", self.row.edge_pactiv)):
+            extent = placed.extent(row)
+            if extent and (extent[0] < keep or extent[1] > self.width - keep):
+                raise ValueError(f"{row} diffusion from {extent[0]} to {extent[1]} nm does not fit "
+                                 f"a cell {self.width} nm wide")
 
         for row in Placement.ROWS:
             for island in placed.islands[row]:

@@ -107,7 +107,7 @@ def macro(layout, cell, ports):
              f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {template.SITE_NAME} ;"]
-    for port, direction in sorted(ports, key=lambda p: (p[0] in SUPPLIES, p[0])):
+    for port, direction in sorted(ports, key=lambda p: p[0] in SUPPLIES):
         lines.append(f"  PIN {port}")
         lines.append(f"    DIRECTION {direction} ;")
         lines.append(f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;")

@@ -79,3 +79,10 @@ def test_unpinned_metal_becomes_obstruction():
     obs = text[text.index("  OBS"):]
     assert "RECT 0.385 0.24 0.545 1.15 ;" in obs
     assert "PIN A" in text and "RECT 0.095 2.205 0.525 2.415 ;" in text
+
+
+def test_pins_follow_the_schematic_order():
+    layout, cell, ports = _inverter()
+    text = lef.macro(layout, cell, [("Y", "OUTPUT"), ("VSS", "INOUT"), ("A", "INPUT"), ("VDD", "INOUT")])
+    order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert order == ["Y", "A", "VSS", "VDD"]

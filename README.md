@@ -2,7 +2,7 @@
 
 OpticBurstTestchip is a shuttle die on IHP SG13G2 that generates 1.25 Gb/s G-PON upstream bursts by itself. It is built from our own standard-cell library on a 5.04 um row (12 Metal1 tracks of 0.42 um, site `ObtSite` of 0.48 um). Every cell is a KLayout PCell in Python, drawn from a rule table taken from the kit's own DRC rule files, and is signed off with the kit's DRC and LVS.
 
-The library so far holds INV_X1 and TAP. The row template is described in `doc/template.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
+The library so far holds the five central cells: INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP. The row template is described in `doc/template.md`, the way a cell is drawn in `doc/drawing.md`, the bit-rate path cells and their figures beside the kit's in `doc/central_cells.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
 
 ## Set-up
 

@@ -1,0 +1,34 @@
+# Drawing a cell
+
+Every cell above the row base is drawn as a row of columns. A column holds at most one item in the NMOS row and one in the PMOS row, and an item is either a gate (`G`, with its net and width) or a contact column on diffusion (`C`, with its net). `Canvas.place` in `obt/devices.py` turns the list into diffusion, contacts and poly, and the cell's own code then adds the Metal1 straps, poly pads, wires and pins. Nets in the list only decide which gates share one poly strip. What is connected is set by the Metal1 and poly that the cell draws, and LVS against the schematic holds the two together.
+
+Within one row, two gates in a row share diffusion, a gate next to a contact is contacted diffusion, and two contacts in a row end one diffusion island and start the next. A column's x is the largest that the rules ask for in either row, so the NMOS and PMOS gates of a column line up and the tighter row sets the pitch:
+
+| neighbours in a row | edge to edge | rule |
+|---|---|---|
+| gate, gate (shared diffusion) | 0.18 | Gat.b |
+| gate, contact | 0.11 | Cnt.f |
+| contact, contact (new island) | 0.35 | Cnt.c, Act.b, Cnt.c |
+
+A gate with a contact on each side therefore repeats every 0.51 um, and two gates on shared diffusion sit 0.31 um apart. An item may ask for more space than the rules need (`space`), which MUX2_X1 uses to give its crossed select pads room. Islands sit on their rail (NMOS from 0.48 um up, PMOS from 4.56 um down), all gates of one island have the island's width, and `place` refuses an island that leaves its band or a placement wider than the cell.
+
+Gates of one net in both rows become one poly strip. Split columns, where the NMOS and PMOS gates carry different nets, get two strips with their own end caps.
+
+## Routing between the rows
+
+The free Metal1 tracks between the devices carry the horizontal wires, and the straps of the contact columns run from their diffusion to the track of their net, supplies straight to the rail. Three habits keep the cells clean:
+
+- A poly pad's Metal1 is 0.16 um wide, so it needs the neighbouring contact columns (0.255 um away) to be free at its height. A pad may move up to 0.085 um off its gate (`Canvas.pad_reach`) and still cover it, which is enough to clear one strap.
+- Pads on neighbouring tracks of neighbouring gates are closer than Gat.b diagonally. XOR2_X1 moves such pads apart sideways, away from each other.
+- A strap that runs through both rows blocks every track at its column. Cells put such straps at their ends, and an internal net that must cross one is taken over the devices in poly instead.
+
+## The cells
+
+| cell | sites | columns | notes |
+|---|---|---|---|
+| INV_X1 | 3 | contact, gate, contact | A on track 5, Y on track 6 |
+| XOR2_X1 | 8 | NOR2 (X, A, VSS, B, X), then AOI21 (Y, A, B, VSS, X, Y) | X runs through both rows at the left end and Y at the right end |
+| MUX2_X1 | 10 | output inverter, two gated branches, select inverter | S and SN cross between the rows, SN in poly |
+| TAP | 1 | none | row base only |
+
+In MUX2_X1 the two branch columns next to the supply contacts carry SN on the NMOS and S on the PMOS, then S on the NMOS and SN on the PMOS. SN goes from the left NMOS gate to the right PMOS gate as a poly bar on the middle track, and S goes from the left PMOS pad to the right NMOS pad in Metal1 over it. XN leaves the branches on a low and a high bar, which meet at the output gate, so the select nets can reach the branches from the select inverter on the right.

@@ -2,18 +2,18 @@
 .SUBCKT DFFR_X1 D CLK RN Q QN VDD VSS
 *.PININFO D:I CLK:I RN:I Q:O QN:O VDD:B VSS:B
 * clock inverters
-MN0 CN CLK VSS VSS sg13_lv_nmos w=0.52u l=0.13u m=1
-MP0 CN CLK VDD VDD sg13_lv_pmos w=0.78u l=0.13u m=1
-MN1 CP CN VSS VSS sg13_lv_nmos w=0.52u l=0.13u m=1
-MP1 CP CN VDD VDD sg13_lv_pmos w=0.78u l=0.13u m=1
+MN0 CN CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u m=1
+MP0 CN CLK VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
+MN1 CP CN VSS VSS sg13_lv_nmos w=0.80u l=0.13u m=1
+MP1 CP CN VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
 * input gate, open while CLK is low
-MN2 D CN M VSS sg13_lv_nmos w=0.42u l=0.13u m=1
+MN2 D CN M VSS sg13_lv_nmos w=0.57u l=0.13u m=1
 MP2 D CP M VDD sg13_lv_pmos w=0.42u l=0.13u m=1
 * master: MB = !(M & RN), fed back to M while CLK is high
-MN3 MB M N1 VSS sg13_lv_nmos w=0.74u l=0.13u m=1
-MN4 N1 RN VSS VSS sg13_lv_nmos w=0.74u l=0.13u m=1
-MP3 MB M VDD VDD sg13_lv_pmos w=0.74u l=0.13u m=1
-MP4 MB RN VDD VDD sg13_lv_pmos w=0.74u l=0.13u m=1
+MN3 MB M N1 VSS sg13_lv_nmos w=0.76u l=0.13u m=1
+MN4 N1 RN VSS VSS sg13_lv_nmos w=0.76u l=0.13u m=1
+MP3 MB M VDD VDD sg13_lv_pmos w=0.76u l=0.13u m=1
+MP4 MB RN VDD VDD sg13_lv_pmos w=0.76u l=0.13u m=1
 MN5 M CP N2 VSS sg13_lv_nmos w=0.42u l=0.13u m=1
 MN6 N2 MB VSS VSS sg13_lv_nmos w=0.42u l=0.13u m=1
 MP5 M CN N3 VDD sg13_lv_pmos w=0.42u l=0.13u m=1
@@ -32,7 +32,7 @@ MP10 N6 T VDD VDD sg13_lv_pmos w=0.42u l=0.13u m=1
 MP11 N6 RN VDD VDD sg13_lv_pmos w=0.42u l=0.13u m=1
 * outputs
 MN12 Q S VSS VSS sg13_lv_nmos w=0.74u l=0.13u m=1
-MP12 Q S VDD VDD sg13_lv_pmos w=1.12u l=0.13u m=1
+MP12 Q S VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
 MN13 QN T VSS VSS sg13_lv_nmos w=0.52u l=0.13u m=1
 MP13 QN T VDD VDD sg13_lv_pmos w=0.78u l=0.13u m=1
 .ENDS

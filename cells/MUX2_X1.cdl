@@ -2,7 +2,7 @@
 .SUBCKT MUX2_X1 A0 A1 S Y VDD VSS
 *.PININFO A0:I A1:I S:I Y:O VDD:B VSS:B
 * select inverter
-MN0 SN S VSS VSS sg13_lv_nmos w=0.42u l=0.13u m=1
+MN0 SN S VSS VSS sg13_lv_nmos w=0.57u l=0.13u m=1
 MP0 SN S VDD VDD sg13_lv_pmos w=0.64u l=0.13u m=1
 * A0 branch, on while S is low
 MN1 XN A0 N1 VSS sg13_lv_nmos w=0.74u l=0.13u m=1

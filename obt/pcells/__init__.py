@@ -15,11 +15,11 @@ CELLS = {
     "INV_X1": ("INV", {"fingers": 1, "wn": 0.74, "wp": 1.12}),
     "TAP": ("TAP", {}),
     "XOR2_X1": ("XOR2", {"wn_nor": 0.42, "wp_nor": 0.84, "wn_aoi": 0.74, "wp_aoi": 1.12}),
-    "DFFR_X1": ("DFFR", {"wn_clock": 0.52, "wp_clock": 0.78, "wn_input": 0.42, "wp_input": 0.42, "wn_nand": 0.74,
-                         "wp_nand": 0.74, "wn_master": 0.42, "wp_master": 0.42, "wn_pass": 0.74, "wp_pass": 0.74,
+    "DFFR_X1": ("DFFR", {"wn_clock": 0.80, "wp_clock": 1.18, "wn_input": 0.57, "wp_input": 0.42, "wn_nand": 0.76,
+                         "wp_nand": 0.76, "wn_master": 0.42, "wp_master": 0.42, "wn_pass": 0.74, "wp_pass": 0.74,
                          "wn_slave": 0.42, "wp_slave": 0.42, "wn_hold": 0.42, "wp_hold": 0.42, "wn_q": 0.74,
-                         "wp_q": 1.12, "wn_qn": 0.52, "wp_qn": 0.78}),
-    "MUX2_X1": ("MUX2", {"wn": 0.74, "wp": 1.12, "wn_sel": 0.42, "wp_sel": 0.64, "wn_out": 0.74, "wp_out": 1.12}),
+                         "wp_q": 1.18, "wn_qn": 0.52, "wp_qn": 0.78}),
+    "MUX2_X1": ("MUX2", {"wn": 0.74, "wp": 1.12, "wn_sel": 0.57, "wp_sel": 0.64, "wn_out": 0.74, "wp_out": 1.12}),
 }
 
 

@@ -9,7 +9,7 @@ class Mux2(CellPCell):
         super().__init__()
         self.param("wn", self.TypeDouble, "Branch NMOS width (um)", default=0.74)
         self.param("wp", self.TypeDouble, "Branch PMOS width (um)", default=1.12)
-        self.param("wn_sel", self.TypeDouble, "Select inverter NMOS width (um)", default=0.42)
+        self.param("wn_sel", self.TypeDouble, "Select inverter NMOS width (um)", default=0.57)
         self.param("wp_sel", self.TypeDouble, "Select inverter PMOS width (um)", default=0.64)
         self.param("wn_out", self.TypeDouble, "Output NMOS width (um)", default=0.74)
         self.param("wp_out", self.TypeDouble, "Output PMOS width (um)", default=1.12)

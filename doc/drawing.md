@@ -29,6 +29,11 @@ The free Metal1 tracks between the devices carry the horizontal wires, and the s
 | INV_X1 | 3 | contact, gate, contact | A on track 5, Y on track 6 |
 | XOR2_X1 | 8 | NOR2 (X, A, VSS, B, X), then AOI21 (Y, A, B, VSS, X, Y) | X runs through both rows at the left end and Y at the right end |
 | MUX2_X1 | 10 | output inverter, two gated branches, select inverter | S and SN cross between the rows, SN in poly |
+| DFFR_X1 | 25 | clock inverters, input gate, master feedback, NAND, slave gate, slave feedback, Q, slave inverter, QN | CN and CP each run on two tracks, one for the NMOS gates and one for the PMOS gates |
 | TAP | 1 | none | row base only |
 
 In MUX2_X1 the two branch columns next to the supply contacts carry SN on the NMOS and S on the PMOS, then S on the NMOS and SN on the PMOS. SN goes from the left NMOS gate to the right PMOS gate as a poly bar on the middle track, and S goes from the left PMOS pad to the right NMOS pad in Metal1 over it. XN leaves the branches on a low and a high bar, which meet at the output gate, so the select nets can reach the branches from the select inverter on the right.
+
+DFFR_X1 has four clocked stages, so CN and CP must reach split columns all along the cell. CN runs on tracks 4 and 7 and CP on tracks 5 and 6, and the nets whose NMOS and PMOS contacts share a column (D, M, MB) cross these four tracks in poly. Such a crossing is a bridge: a poly strip between two poly contacts, placed in a diffusion break, whose Metal1 covers reach over to the contact straps on tracks 3 and 8. The PCell refuses widths that its routing cannot take, so each width parameter has a range (for example 0.30 to 0.76 um for the NAND), and a width change inside the ranges keeps the cell at 25 sites.
+
+Note that Q's PMOS drain reaches the Q pin through about ten squares of poly and two poly contacts. The extraction that sign-off uses has no wire resistance, so no figure includes this.

@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 ENV := .venv/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells views lib blocks test signoff clean
+.PHONY: all cells views lib blocks bench test signoff clean
 
 all: signoff
 
@@ -23,6 +23,12 @@ cells: $(ENV)
 views: cells
 	cp build/rules/sg13g2_rules.json rules/
 	cp build/lef/obt.lef build/lef/obt_site.lef views/lef/
+
+# bit-rate path cells in ngspice beside the kit's, on their extracted netlists
+bench: cells
+	signoff extract signoff/obt.toml DFFR_X1 MUX2_X1 sg13g2_dfrbp_1 sg13g2_mux2_1
+	python3 benches/central_cells.py --ours build/extracted --ours cells --kit build/extracted \
+		--kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
 lib:
 	@echo "make lib: there is no characteriser yet, so no Liberty can be built" >&2

@@ -30,6 +30,7 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make test`, then `
 |---|---|
 | `make cells` | `build/rules/sg13g2_rules.json`, `build/gds/CELL.gds`, `build/lef/obt.lef` and `obt_site.lef` |
 | `make views` | copies the rule table and the LEF from `build/` over the committed ones |
+| `make bench` | DFFR_X1 and MUX2_X1 beside sg13g2_dfrbp_1 and sg13g2_mux2_1 in ngspice at the slow and typical corners, `build/benches/central_cells.md` |
 | `make lib` | fails for now: the characteriser is not written yet |
 | `make blocks` | fails for now: no block is built yet |
 

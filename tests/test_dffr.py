@@ -94,3 +94,11 @@ def test_wider_devices_keep_the_cell_width(widths):
     assert boundary.width() == 25 * template.SITE
     gates = _region(layout, cell, "GatPoly") & _region(layout, cell, "Activ")
     assert gates.count() == 28
+
+
+@pytest.mark.parametrize("name, widest", [("wn_nand", 0.77), ("wp_q", 1.19), ("wn_hold", 0.86)])
+def test_routing_limit_and_just_past_it(name, widest):
+    layout, cell = _dffr(**{name: widest})
+    assert cell.bbox().area() > 0
+    layout, cell = _dffr(**{name: round(widest + 0.01, 2)})
+    assert cell.bbox().area() == 0

@@ -27,7 +27,9 @@ that stands for it until the test lands.
        the select flops is replaced by the common load of case c below.
      - `obt:spec:serialiser_bit_errors`, which stays pending with its
        measured figure until the full-rate serialiser or the half-rate
-       fallback closes
+       fallback closes. Before that, ``make bench`` times the select path
+       on the extracted DFFR_X1 and MUX2_X1 at 669 ps of the 800 ps at the
+       slow corner, against 859 ps for the kit's extracted cells.
    * - 2
      - Nothing on the die gives a known 1.25 GHz bit clock. A free-running
        ring moves between 0.78 and 1.85 GHz over the corners, and the CMOS

@@ -184,6 +184,14 @@ class Canvas:
             raise ValueError(f"no Via1 landing on a Metal2 track fits {bar}")
         return min(fits, key=lambda x: abs(x - near))
 
+    def landing_pin(self, net, x, y, join=None):
+        """Pin on the Via1 landing at (x, y), stretched along x over the box join where given."""
+        box = list(self.via_landing(x, y))
+        if join:
+            box[0], box[2] = min(box[0], join[0]), max(box[2], join[2])
+        self.pin(net, *box, (x, y))
+        return tuple(box)
+
     @property
     def pad_reach(self):
         """Farthest that a poly contact pad can sit off its gate and still cover it."""

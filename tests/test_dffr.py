@@ -1,29 +1,12 @@
-import re
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from obt import layers, pcells, template
 from obt.pcells import dffr
 
-ROOT = Path(__file__).resolve().parent.parent
-
 
 def _region(layout, cell, name, purpose="drawing"):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layers.gds(name, purpose))))
-
-
-def _schematic_devices():
-    """(kind, width, length) in nm of every transistor of cells/DFFR_X1.cdl."""
-    devices = []
-    for line in (ROOT / "cells" / "DFFR_X1.cdl").read_text().splitlines():
-        match = re.match(r"^M\S+(?:\s+\S+){4}\s+sg13_lv_([np])mos\s", line, re.I)
-        if match:
-            width = re.search(r"\bw=([\d.]+)u", line).group(1)
-            length = re.search(r"\bl=([\d.]+)u", line).group(1)
-            devices.append((match.group(1).lower(), template.nm(float(width)), template.nm(float(length))))
-    return sorted(devices)
 
 
 def _dffr(**widths):
@@ -47,25 +30,6 @@ def test_listed_cell_draws(listed):
     labels = {text.string for text in db.Texts(cell.begin_shapes_rec(layout.layer(*layers.gds("Metal1", "text"))))
               .each()}
     assert labels == {"D", "CLK", "RN", "Q", "QN", "VDD", "VSS"}
-
-
-def test_width_in_sites(listed):
-    layout, cell = listed
-    boundary = cell.bbox_per_layer(layout.layer(*layers.gds("prBoundary", "boundary")))
-    assert boundary.width() == 25 * template.SITE
-
-
-def test_gates_are_the_schematic_devices(listed):
-    layout, cell = listed
-    gates = _region(layout, cell, "GatPoly") & _region(layout, cell, "Activ")
-    nwell = _region(layout, cell, "NWell")
-    drawn = []
-    for gate in gates.each():
-        box = gate.bbox()
-        assert gate.is_box()
-        drawn.append(("p" if nwell.interacting(db.Region(box)).count() else "n", box.height(), box.width()))
-    assert len(drawn) == 28
-    assert sorted(drawn) == _schematic_devices()
 
 
 def test_listed_widths_are_the_defaults():

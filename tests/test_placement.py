@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -5,9 +8,14 @@ from obt import layers, pcells, template
 from obt.devices import C, Canvas, G, Placement
 from obt.build import build_cell
 
+ROOT = Path(__file__).resolve().parent.parent
 RULE = Canvas.rules()
 ROW = template.row()
 GATE, CONT = RULE["Gat_a"], RULE["Cnt_a"]
+
+
+def _region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layers.gds(name))))
 
 
 def _placed(columns):
@@ -70,24 +78,29 @@ def test_device_just_past_its_band_fails(row, band):
         _placed(columns((band + 5) / 1000))
 
 
-def _gates(name):
-    layout, cell = build_cell(name)
-    poly = db.Region(cell.begin_shapes_rec(layout.layer(*layers.gds("GatPoly"))))
-    activ = db.Region(cell.begin_shapes_rec(layout.layer(*layers.gds("Activ"))))
-    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*layers.gds("NWell"))))
-    gates = poly & activ
-    return sorted(("p" if gate.bbox().bottom >= nwell.bbox().bottom else "n", gate.bbox().height())
-                  for gate in gates.each())
+def _schematic_devices(name):
+    """(kind, width, length) in nm of every transistor of the cell's schematic."""
+    devices = []
+    for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
+        match = re.match(r"^M\S+(?:\s+\S+){4}\s+sg13_lv_([np])mos\s", line, re.I)
+        if match:
+            width = re.search(r"\bw=([\d.]+)u", line).group(1)
+            length = re.search(r"\bl=([\d.]+)u", line).group(1)
+            devices.append((match.group(1).lower(), template.nm(float(width)), template.nm(float(length))))
+    return sorted(devices)
 
 
-@pytest.mark.parametrize("name, sites", [("XOR2_X1", 8), ("MUX2_X1", 10)])
-def test_gates_and_width(name, sites):
-    from pathlib import Path
-    import re
-    cdl = (Path(__file__).resolve().parent.parent / "cells" / f"{name}.cdl").read_text()
-    devices = re.findall(r"^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(n|p)mos\s+w=([\d.]+)u", cdl, re.M)
-    assert _gates(name) == sorted((kind, template.nm(float(w))) for kind, w in devices)
+@pytest.mark.parametrize("name, sites", [("XOR2_X1", 8), ("MUX2_X1", 10), ("DFFR_X1", 25)])
+def test_gates_are_the_schematic_devices_and_width(name, sites):
     layout, cell = build_cell(name)
+    gates = _region(layout, cell, "GatPoly") & _region(layout, cell, "Activ")
+    nwell = _region(layout, cell, "NWell")
+    drawn = []
+    for gate in gates.each():
+        box = gate.bbox()
+        assert gate.is_box()
+        drawn.append(("p" if nwell.interacting(db.Region(box)).count() else "n", box.height(), box.width()))
+    assert sorted(drawn) == _schematic_devices(name)
     boundary = cell.bbox_per_layer(layout.layer(*layers.gds("prBoundary", "boundary")))
     assert boundary.width() == sites * template.SITE
 

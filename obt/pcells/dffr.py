@@ -222,9 +222,7 @@ class Dffr(CellPCell):
             keep(net, *canvas.wire(points, width=width))
 
         def pin(net, x_pin, y):
-            landing = canvas.via_landing(x_pin, y)
-            canvas.pin(net, *landing, (x_pin, y))
-            keep(net, landing)
+            keep(net, canvas.landing_pin(net, x_pin, y))
 
         # supplies
         for name in ("clock_supply", "master_supply", "nand_left", "hold_left", "q_supply", "slave_supply",

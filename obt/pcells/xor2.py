@@ -74,9 +74,8 @@ class Xor2(CellPCell):
 
         # pins on Via1 landings at track crossings
         a_x = canvas.landing_x(a_bar, a_track, x[4])
-        canvas.pin("A", *canvas.via_landing(a_x, a_track), (a_x, a_track))
+        canvas.landing_pin("A", a_x, a_track)
         b_x = canvas.landing_x(b_bar, b_track, x[5])
-        canvas.pin("B", *canvas.via_landing(b_x, b_track), (b_x, b_track))
+        canvas.landing_pin("B", b_x, b_track)
         y_x = min(template.m2_tracks(canvas.width), key=lambda c: abs(c - x[11]))
-        landing = canvas.via_landing(y_x, b_track)
-        canvas.pin("Y", min(landing[0], y_n[0]), landing[1], max(landing[2], y_n[2]), landing[3], (y_x, b_track))
+        canvas.landing_pin("Y", y_x, b_track, join=y_n)

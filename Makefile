@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 ENV := .venv/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells views lib blocks bench test signoff clean
+.PHONY: all cells views lib compare blocks bench test signoff check clean
 
 all: signoff
 
@@ -20,9 +20,12 @@ cells: $(ENV)
 	$(PYTHON) -m obt.lef --gds build/gds --out build/lef
 
 # refresh the committed views from a fresh build
-views: cells
+views: lib
 	cp build/rules/sg13g2_rules.json rules/
 	cp build/lef/obt.lef build/lef/obt_site.lef views/lef/
+	mkdir -p views/lib
+	cp build/lib/obt_*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
 
 # bit-rate path cells in ngspice beside the kit's, on their extracted netlists
 bench: cells
@@ -30,9 +33,17 @@ bench: cells
 	python3 benches/central_cells.py --ours build/extracted --ours cells --kit build/extracted \
 		--kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
-lib:
-	@echo "make lib: there is no characteriser yet, so no Liberty can be built" >&2
-	@exit 1
+# Liberty at every corner from the extracted netlists, then Verilog from the typical Liberty
+CELLS := INV_X1 XOR2_X1 MUX2_X1 DFFR_X1 TAP
+
+lib: cells
+	signoff extract signoff/obt.toml $(CELLS)
+	$(PYTHON) -m obt.charlib $(CELLS) --netlists build/extracted --out build/lib --tasks build/lib/tasks.csv
+	$(PYTHON) -m obt.verilog --lib build/lib/obt_typ_1p20V_25C.lib --out build/verilog
+
+# our Liberty beside the kit's
+compare: $(ENV)
+	$(PYTHON) -m obt.compare --out doc/library_vs_kit.md
 
 blocks:
 	@echo "make blocks: no block is built yet" >&2
@@ -41,7 +52,11 @@ blocks:
 test: $(ENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: lib
+	signoff run signoff/obt.toml
+
+# sign-off alone, on what is built already
+check:
 	signoff run signoff/obt.toml
 
 clean:

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import central_cells as bench  # noqa: E402
-import liberty  # noqa: E402
+from obt import liberty  # noqa: E402
 
 SLOW = bench.CORNERS["slow_1p08V_125C"]
 TYP = bench.CORNERS["typ_1p20V_25C"]

@@ -1,4 +1,4 @@
-"""Reader of the kit's NLDM Liberty tables: delays and constraints at one slew and load, by bilinear interpolation."""
+"""Reader of NLDM Liberty tables (the kit's and ours): delays and constraints at one slew and load, by bilinear interpolation."""
 
 import bisect
 import re
@@ -129,6 +129,7 @@ def interpolate(index, value, point):
 
 
 UNITS = {"1ns": 1000.0, "1ps": 1.0, "pf": 1000.0, "ff": 1.0}
+DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
 
 
 class Library:
@@ -247,16 +248,23 @@ class Library:
             raise LibertyError(f"{self.path}: {where} has no arc")
         return max(values)
 
-    def delay_ps(self, cell, pin, related, edge, slew_ps, load_ff, when=None):
-        """Delay of the output edge ('rise' or 'fall'); without when, the largest of every arc from related."""
+    def arc_ps(self, cell, pin, related, table_kind, slew_ps, load_ff, when=None, timing_types=DELAY_TYPES):
+        """Value of one table of the arc, e.g. cell_rise or fall_transition; several groups give the largest."""
         variables = {
             "input_net_transition": slew_ps / self.time_scale,
             "total_output_net_capacitance": load_ff / self.load_scale,
         }
         groups = self.timings(cell, pin, related, when=when)
-        groups = [g for g in groups if g.attributes.get("timing_type", "combinational") in
-                  ("combinational", "rising_edge", "falling_edge")]
-        return self.worst(groups, f"cell_{edge}", variables, f"{cell} {related} to {pin}") * self.time_scale
+        groups = [g for g in groups if g.attributes.get("timing_type", "combinational") in timing_types]
+        return self.worst(groups, table_kind, variables, f"{cell} {related} to {pin}") * self.time_scale
+
+    def delay_ps(self, cell, pin, related, edge, slew_ps, load_ff, when=None):
+        """Delay of the output edge ('rise' or 'fall'); without when, the largest of every arc from related."""
+        return self.arc_ps(cell, pin, related, f"cell_{edge}", slew_ps, load_ff, when)
+
+    def transition_ps(self, cell, pin, related, edge, slew_ps, load_ff, when=None, timing_types=DELAY_TYPES):
+        """Output transition of the edge, from the rise_transition or fall_transition tables."""
+        return self.arc_ps(cell, pin, related, f"{edge}_transition", slew_ps, load_ff, when, timing_types)
 
     def constraint_ps(self, cell, pin, related, timing_type, edge, data_slew_ps, clock_slew_ps):
         """Constraint of pin's edge against related, e.g. setup_rising; several arcs give the largest."""

@@ -1,0 +1,1 @@
+"""Characteriser of the OBT cells: ngspice on the extracted netlists, Liberty at each corner."""

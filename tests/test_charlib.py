@@ -1,0 +1,294 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from obt.charlib import measure, spice, tasks, waves, writer
+from obt.charlib.cells import CELLS, when
+from obt.charlib.spice import CharError
+
+ROOT = Path(__file__).resolve().parent.parent
+PS = 1e-12
+
+
+# threshold search
+
+def monotone(threshold_s, log=None):
+    def trial(offsets, round_number):
+        if log is not None:
+            log.append(list(offsets))
+        return [offset >= threshold_s for offset in offsets]
+    return trial
+
+
+@pytest.mark.parametrize("true_ps", [-240.0, -7.3, 0.0, 3.1, 55.5, 480.0])
+def test_threshold_finds_least_pass_within_resolution(true_ps):
+    found = measure.threshold(monotone(true_ps * PS), 50 * PS, 25 * PS, ("c", "a", "k", "p"))
+    assert found >= true_ps * PS
+    assert found - true_ps * PS <= measure.resolution(found)
+
+
+def test_threshold_first_round_is_eight_copies_round_the_guess():
+    log = []
+    measure.threshold(monotone(10 * PS, log), 10 * PS, 2 * PS, ("c", "a", "k", "p"))
+    assert len(log[0]) == 8
+    assert min(log[0]) < 10 * PS < max(log[0])
+    assert len(log) == 1
+
+
+def test_threshold_widens_both_ways():
+    for true_ps in (-2000.0, 3000.0):
+        log = []
+        found = measure.threshold(monotone(true_ps * PS, log), 0.0, 2 * PS, ("c", "a", "k", "p"))
+        assert abs(found - true_ps * PS) <= measure.resolution(found)
+        assert len(log) > 2
+
+
+def test_threshold_that_never_passes_is_an_error():
+    with pytest.raises(CharError, match="no threshold"):
+        measure.threshold(lambda offsets, r: [False] * len(offsets), 0.0, 10 * PS, ("DFFR_X1", "setup", "typ", "pt"))
+
+
+def test_threshold_error_names_cell_arc_corner_point():
+    with pytest.raises(CharError) as caught:
+        measure.threshold(lambda offsets, r: [True] * len(offsets), 0.0, 10 * PS,
+                          ("DFFR_X1", "hold_rise", "slow_1p08V_125C", "constrained 0.0186 ns"))
+    assert str(caught.value).startswith("DFFR_X1 hold_rise slow_1p08V_125C constrained 0.0186 ns")
+
+
+def test_threshold_non_monotone_keeps_pass_above_every_failure():
+    # a pass below a failure (a metastable copy) must not be reported
+    def trial(offsets, round_number):
+        return [(o >= 20 * PS) or (-5 * PS <= o <= -4 * PS) for o in offsets]
+    found = measure.threshold(trial, 0.0, 3 * PS, ("c", "a", "k", "p"))
+    assert found >= 20 * PS
+
+
+def test_threshold_floor_ends_search():
+    log = []
+    found = measure.threshold(monotone(-50 * PS, log), 30 * PS, 5 * PS, ("c", "a", "k", "p"), floor=20 * PS)
+    assert found == 20 * PS
+    assert all(offset >= 20 * PS for offsets in log for offset in offsets)
+
+
+@pytest.mark.parametrize("value_ps, expected_ps", [(50.0, 2.0), (100.0, 2.0), (101.0, 2.02), (-400.0, 8.0), (0.0, 2.0)])
+def test_resolution_is_two_percent_or_two_ps(value_ps, expected_ps):
+    assert measure.resolution(value_ps * PS) == pytest.approx(expected_ps * PS)
+
+
+# waveforms
+
+def test_crossings_interpolate_and_keep_direction():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert waves.crossings(time, values, 0.5, True, 0, 4) == [0.5, 2.5]
+    assert waves.crossings(time, values, 0.5, False, 0, 4) == [1.5, 3.5]
+    assert waves.last_crossing(time, values, 0.5, True, 0, 2) == 0.5
+    assert waves.last_crossing(time, values, 2.0, True, 0, 4) is None
+
+
+def test_integral_and_value_at():
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 2.0, 2.0]
+    assert waves.integral(time, values, 0.0, 2.0) == pytest.approx(3.0)
+    assert waves.integral(time, values, 0.5, 1.5) == pytest.approx(0.75 + 1.0)
+    assert waves.value_at(time, values, 0.25) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        waves.value_at(time, values, 2.5)
+
+
+def test_read_waves_rejects_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a)\n 0 0\n 1e-9 1.2\n")
+    assert spice.read_waves(good)["v(a)"] == [0.0, 1.2]
+    short = tmp_path / "short.txt"
+    short.write_text(" time v(a)\n 0 0\n 1e-9\n")
+    with pytest.raises(ValueError, match="line 3"):
+        spice.read_waves(short)
+    word = tmp_path / "word.txt"
+    word.write_text(" time v(a)\n 0 0\n 1e-9 x\n")
+    with pytest.raises(ValueError, match="not a number"):
+        spice.read_waves(word)
+    with pytest.raises(ValueError, match="no waveform file"):
+        spice.read_waves(tmp_path / "missing.txt")
+
+
+def test_read_printed_needs_every_name_once():
+    text = "i(vvdd0) = -1.5e-10\nnoise\ni(vin0) = 2e-12\n"
+    assert spice.read_printed(text, ["i(vvdd0)", "i(vin0)"]) == {"i(vvdd0)": -1.5e-10, "i(vin0)": 2e-12}
+    with pytest.raises(ValueError, match="printed no"):
+        spice.read_printed(text, ["i(vvdd1)"])
+    with pytest.raises(ValueError, match="twice"):
+        spice.read_printed(text + "i(vin0) = 1\n", ["i(vin0)"])
+
+
+# netlists
+
+EXTRACTED = """* INV_X1, extracted by Magic
+.subckt INV_X1 A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+Cw0 A VSS 1.2e-16
+.ends INV_X1
+"""
+
+
+def test_load_netlist_reads_ports_and_devices(tmp_path):
+    path = tmp_path / "INV_X1.spice"
+    path.write_text(EXTRACTED)
+    netlist = spice.load_netlist("INV_X1", path)
+    assert netlist.ports == ("A", "Y", "VDD", "VSS")
+    assert netlist.text.count("sg13_lv_") == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace(".ends INV_X1\n", ""), "no .ends"),
+    (lambda t: t.replace("Cw0 A VSS 1.2e-16", "R0 A VSS 10"), "element line not handled"),
+    (lambda t: t.replace("sg13_lv_nmos", "nokit_nmos"), "device line not handled"),
+    (lambda t: t.replace("1.2e-16", "big"), "not a number"),
+    (lambda t: t.replace("INV_X1 A Y", "XOR2_X1 A Y"), "no .subckt INV_X1"),
+])
+def test_load_netlist_rejects_garbled(tmp_path, change, message):
+    path = tmp_path / "INV_X1.spice"
+    path.write_text(change(EXTRACTED))
+    with pytest.raises(CharError, match=message):
+        spice.load_netlist("INV_X1", path)
+
+
+def test_load_netlist_missing_file_names_cell(tmp_path):
+    with pytest.raises(CharError, match="INV_X1 netlist"):
+        spice.load_netlist("INV_X1", tmp_path / "INV_X1.spice")
+
+
+def test_corners_come_from_the_specification(tmp_path):
+    found = spice.corners()
+    assert set(found) == {"typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"}
+    assert found["slow_1p08V_125C"].process == "ss" and found["slow_1p08V_125C"].res == "wcs"
+    broken = tmp_path / "limits.toml"
+    broken.write_text("[[corner]]\nname = 'x'\n")
+    with pytest.raises(CharError, match="lacks"):
+        spice.corners(broken)
+
+
+# cells and arcs
+
+def test_side_states_and_senses():
+    xor = CELLS["XOR2_X1"]
+    assert tasks.side_states(xor, "A", "Y") == [{"B": 0}, {"B": 1}]
+    mux = CELLS["MUX2_X1"]
+    assert tasks.side_states(mux, "A0", "Y") == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert tasks.side_states(mux, "S", "Y") == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
+
+
+def test_flop_states_and_conditions():
+    flop = CELLS["DFFR_X1"]
+    states = flop.states()
+    assert len(states) == 12
+    assert not any(s["RN"] == 0 and s["IQ"] == 1 for s in states)
+    assert when(flop, {"D": 1, "CLK": 0, "RN": 1, "IQ": 1}) == "D&!CLK&RN&Q&!QN"
+    assert all(not s.get("IQ") for s in tasks.pin_states(flop, "RN"))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_rows_takes_the_largest_delay_and_mean_energy(order):
+    slow = {"cell_rise": [[2.0, 1.0]], "rise_power": [[4.0, 4.0]]}
+    fast = {"cell_rise": [[1.0, 3.0]], "rise_power": [[2.0, 0.0]]}
+    merged = tasks.worst_rows([slow, fast] if order else [fast, slow])
+    assert merged["cell_rise"] == [[2.0, 3.0]]
+    assert merged["rise_power"] == [[3.0, 2.0]]
+
+
+def test_pool_error_names_the_task():
+    task = tasks.Task("INV_X1", "typ_1p20V_25C", ("arc", "Y", "A", 0, 3), fail_task, ())
+    with pytest.raises(CharError, match="INV_X1 arc/Y/A/0/3 typ_1p20V_25C"):
+        tasks.run_all([task], 1)
+
+
+def fail_task():
+    raise RuntimeError("worker crashed")
+
+
+# Liberty text
+
+def test_number_format():
+    assert writer.number(0.0123456) == "0.012346"
+    assert writer.number(-0.0) == "0"
+    assert writer.number(1234567.0) == "1.2346e+06"
+
+
+def test_sdf_condition():
+    assert writer.sdf_condition("A0&!A1") == "A0 == 1'b1 && A1 == 1'b0"
+
+
+def test_liberty_refuses_a_value_that_is_not_a_number():
+    corner = spice.corners()["typ_1p20V_25C"]
+    figures = tasks.CellFigures("INV_X1", corner.name, leakage=[("A", math.nan)],
+                                capacitance={"A": (0.003, 0.003)}, passive={"A": []})
+    with pytest.raises(ValueError, match="not a number"):
+        writer.liberty(corner, {"INV_X1": figures}, {"INV_X1": 7.2576})
+
+
+def test_liberty_needs_an_area():
+    corner = spice.corners()["typ_1p20V_25C"]
+    with pytest.raises(ValueError, match="no area"):
+        writer.liberty(corner, {"TAP": tasks.CellFigures("TAP", corner.name)}, {})
+
+
+def test_lef_areas():
+    areas = writer.lef_areas(ROOT / "views/lef/obt.lef")
+    assert areas["INV_X1"] == pytest.approx(1.44 * 5.04)
+    assert areas["TAP"] == pytest.approx(0.48 * 5.04)
+
+
+# the whole chain on made-up results, every cell
+
+def fake_result(task):
+    cell = CELLS[task.cell]
+    grid = [[0.1 + 0.01 * i + 0.001 * j for j in range(7)] for i in range(7)]
+    row = [0.1] * 7
+    function = task.function
+    if function is measure.leakage_run:
+        return [(state, 1e-10) for state in cell.states()]
+    if function is measure.pin_run:
+        return {"rise_charge": [3e-15] * 7, "fall_charge": [3e-15] * 7, "rise_energy": row, "fall_energy": row,
+                "passive": True}
+    if function is measure.combinational_row:
+        pin, output, state = task.arguments[4:7]
+        rising = cell.evaluate({**state, pin: 1})[output] > cell.evaluate({**state, pin: 0})[output]
+        rows = {kind: row for kind in tasks.TABLE_KINDS}
+        rows["sense"] = "positive_unate" if rising else "negative_unate"
+        return rows
+    if function is measure.clock_row:
+        return {pin: {kind: row for kind in tasks.TABLE_KINDS} for pin in ("Q", "QN")}
+    if function is measure.clear_row:
+        return {kind: row for kind in tasks.TABLE_KINDS}
+    if function is measure.constraint_table:
+        return [[0.05] * 5 for _ in range(5)]
+    if function is measure.pulse_row:
+        return [0.1] * 5
+    raise AssertionError(function)
+
+
+def test_every_cell_gathers_and_writes_readable_liberty(tmp_path):
+    from obt import liberty as reader
+    corner = spice.corners()["typ_1p20V_25C"]
+    planned = []
+    for name in CELLS:
+        planned += tasks.plan(name, corner, None, tmp_path / name)
+    results = [fake_result(task) for task in planned]
+    figures = {name: tasks.gather(name, corner.name, planned, results) for name in CELLS}
+    text = writer.liberty(corner, figures, writer.lef_areas(ROOT / "views/lef/obt.lef"))
+    assert text.startswith("/* generated by python -m obt.charlib")
+    top = reader.parse(text)
+    cells = {group.args[0]: group for group in top.children("cell")}
+    assert set(cells) == set(CELLS)
+    assert not cells["TAP"].children("pin")
+    xor = cells["XOR2_X1"].child("pin", "Y")
+    senses = sorted(t.attributes["timing_sense"] for t in xor.children("timing") if t.attributes["related_pin"] == "A")
+    assert senses == ["negative_unate", "non_unate", "positive_unate"]
+    flop = cells["DFFR_X1"]
+    d_types = sorted(t.attributes["timing_type"] for t in flop.child("pin", "D").children("timing"))
+    assert d_types == ["hold_rising", "setup_rising"]
+    rn_types = sorted(t.attributes["timing_type"] for t in flop.child("pin", "RN").children("timing"))
+    assert rn_types == ["min_pulse_width", "recovery_rising", "removal_rising"]
+    assert len(flop.children("leakage_power")) == 12

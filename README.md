@@ -2,7 +2,7 @@
 
 OpticBurstTestchip is a shuttle die on IHP SG13G2 that generates 1.25 Gb/s G-PON upstream bursts by itself. It is built from our own standard-cell library on a 5.04 um row (12 Metal1 tracks of 0.42 um, site `ObtSite` of 0.48 um). Every cell is a KLayout PCell in Python, drawn from a rule table taken from the kit's own DRC rule files, and is signed off with the kit's DRC and LVS.
 
-The library so far holds the five central cells: INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP. The row template is described in `doc/template.md`, the way a cell is drawn in `doc/drawing.md`, the bit-rate path cells and their figures beside the kit's in `doc/central_cells.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
+The library so far holds the five central cells: INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP, with Liberty at the three corners of the kit's own Liberty (`views/lib/obt_CORNER.lib`) from our characteriser `obt.charlib`, and Verilog models with `specify` blocks (`views/verilog/CELL.v`). The row template is described in `doc/template.md`, the way a cell is drawn in `doc/drawing.md`, the characteriser in `doc/characterisation.md`, the bit-rate path cells and their figures beside the kit's in `doc/central_cells.md`, every cell beside its nearest kit cell in `doc/library_vs_kit.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ Both commands work on a fresh machine; each installs the project's Python enviro
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the rule table, every cell's GDS and LEF, runs our template check and then `signoff run signoff/obt.toml` |
+| `make signoff` | builds the rule table, every cell's GDS and LEF, runs our template check, extracts and characterises the cells (`make lib`) and then runs `signoff run signoff/obt.toml` |
 | `make test` | runs the project's tests |
 
 CI runs `bash .ci/run`, which installs what is missing, runs `make test`, then `make signoff`, prints the wall time of each step and the open items of `signoff/pending`.
@@ -22,6 +22,8 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make test`, then `
 | `signoff` | the project's sign-off command, installed on the machine (`signoff help`); only a last line of SIGNOFF PASS is signed off |
 | KLayout (Python module `klayout`, from PyPI into `.venv`) | PCells, GDS, LEF writer, template check |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` for DRC, LVS, extraction and simulation |
+| ngspice with the kit's models (`PDK=ihp-sg13g2`) | our characteriser and benches, one thread a run |
+| Icarus Verilog, Yosys | read the generated Verilog in the tests |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rule files, layer names, device models |
 
 ## Targets
@@ -29,12 +31,13 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make test`, then `
 | target | output |
 |---|---|
 | `make cells` | `build/rules/sg13g2_rules.json`, `build/gds/CELL.gds`, `build/lef/obt.lef` and `obt_site.lef` |
-| `make views` | copies the rule table and the LEF from `build/` over the committed ones |
+| `make lib` | `signoff extract` of every cell, then `build/lib/obt_CORNER.lib` at the three corners and `build/verilog/CELL.v` from the typical one; prints the core-seconds of each cell at each corner |
+| `make views` | makes `lib`, then copies the rule table, LEF, Liberty and Verilog from `build/` over the committed ones |
+| `make compare` | `doc/library_vs_kit.md` from the committed Liberty and the kit's |
 | `make bench` | DFFR_X1 and MUX2_X1 beside sg13g2_dfrbp_1 and sg13g2_mux2_1 in ngspice at the slow and typical corners, `build/benches/central_cells.md` |
-| `make lib` | fails for now: the characteriser is not written yet |
 | `make blocks` | fails for now: no block is built yet |
 
-Nothing under `build/` is committed. Generated files that are committed (the rule table and the LEF) name their generator on their first line, and `signoff run` holds them equal to a fresh build.
+Nothing under `build/` is committed. Generated files that are committed (the rule table, LEF, Liberty, Verilog and `doc/library_vs_kit.md`) name their generator on their first line, and `signoff run` holds the first four equal to a fresh build.
 
 ## Open items
 

@@ -7,19 +7,18 @@ import itertools
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from obt import liberty  # noqa: E402
+from obt.charlib import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
-SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
 KIT_LIBERTY = KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 PERIOD_PS = 800
@@ -34,7 +33,6 @@ Y_LOAD_FF = 10.0
 PUSH_OUT = 1.10
 SETUP_RANGE_PS = (-300, 600)
 SEARCH_RUNS = 16
-NGSPICE_SECONDS = 600
 
 
 class BenchError(Exception):
@@ -263,29 +261,16 @@ def parse_results(text, required, optional=()):
 
 
 def run_ngspice(folder, text, required, optional=(), where=("-", "-", "-")):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-
-    # ngspice sizes its OpenMP pool from num_threads (2 unless set) and ignores OMP_NUM_THREADS.
-    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    cell, corner, arc = where
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=NGSPICE_SECONDS)
-    except FileNotFoundError:
-        raise BenchError(*where, "ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(*where, f"ngspice ran longer than {NGSPICE_SECONDS} s in {folder}") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(*where, f"ngspice exit {done.returncode}, see {folder / 'run.log'}")
+        # a flop that misses its capture leaves a measure without value, which parse_results judges
+        output = spice.run(folder, text, (cell, arc, corner, "-"), waves=False, errors=False)
+    except spice.CharError as error:
+        raise BenchError(cell, corner, arc, error.message) from None
     try:
-        return parse_results(done.stdout, required, optional)
+        return parse_results(output, required, optional)
     except ValueError as error:
-        raise BenchError(*where, f"{error}, see {folder / 'run.log'}") from None
+        raise BenchError(*where, f"{error}, see {Path(folder) / 'run.log'}") from None
 
 
 # figures

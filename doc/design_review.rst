@@ -173,3 +173,32 @@ fix is written as a design rule in the die's design document.
        replaces the one-hot ring of finding 1, and the copies keep its fanout
        of one.
      - `review2:serialiser_common_load`
+
+Cases found while building the characteriser
+--------------------------------------------
+
+Case d was measured on the characteriser's own runs (``doc/characterisation.md``,
+Pool and time). Its fix changes the plan's characterisation, so it waits for a
+reviewer who has not worked on it, and the parallel search of finding 4 stays in
+the meantime.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - d
+     - The parallel offset search of finding 4 shortens the wait for one
+       point but costs more than bisection. An eight-copy trial of DFFR_X1
+       took 3.7 s and 1,450 iterations against 0.57 s and 520 for one copy,
+       and the search averages 2.2 trials a point. The five central cells
+       take 10.4 minutes on 8 cores, against 10 minutes for all twelve.
+     - medium
+     - Proposed: bisect each point with one copy from the neighbours' guess
+       (about five runs a point), and take the parallelism from the many
+       independent points of the three corners.
+     - `review:ci_budget`

@@ -184,10 +184,9 @@ class Library:
     def pin(self, cell, name):
         return self.cell(cell).child("pin", name)
 
-    def lookup(self, table, variables):
+    def axes(self, table):
+        """(variable, index points) of each axis of a table, from the table or its template."""
         template = table.args[0] if table.args else ""
-        if template == "scalar":
-            return numbers(table.complex["values"][0][0])[0]
         if template not in self.templates:
             raise LibertyError(f"{self.path} line {table.line}: unknown table template {template!r}")
         shape = self.templates[template]
@@ -199,17 +198,29 @@ class Library:
             index = table.complex.get(f"index_{n}") or shape.complex.get(f"index_{n}")
             if not index:
                 raise LibertyError(f"{self.path} line {table.line}: no index_{n} for {variable}")
-            if variable not in variables:
-                raise LibertyError(f"{self.path} line {table.line}: no value given for {variable}")
             axes.append((variable, numbers(index[0][0])))
         if not 1 <= len(axes) <= 2:
             raise LibertyError(f"{self.path} line {table.line}: {len(axes)}-dimensional tables are not handled")
+        return axes
 
+    def rows(self, table, axes):
+        """The values of a table as rows, checked against its axes; a one-axis table is one row."""
         rows = [numbers(row) for row in table.complex.get("values", [()])[0]]
         width = len(axes[1][1]) if len(axes) == 2 else len(axes[0][1])
         height = len(axes[0][1]) if len(axes) == 2 else 1
         if len(rows) != height or any(len(row) != width for row in rows):
             raise LibertyError(f"{self.path} line {table.line}: values are not {height} by {width}")
+        return rows
+
+    def lookup(self, table, variables):
+        template = table.args[0] if table.args else ""
+        if template == "scalar":
+            return numbers(table.complex["values"][0][0])[0]
+        axes = self.axes(table)
+        for variable, _ in axes:
+            if variable not in variables:
+                raise LibertyError(f"{self.path} line {table.line}: no value given for {variable}")
+        rows = self.rows(table, axes)
         if len(axes) == 1:
             i, t = interpolate(axes[0][1], axes[0][0], variables[axes[0][0]])
             row = rows[0]
@@ -217,8 +228,8 @@ class Library:
 
         i, u = interpolate(axes[0][1], axes[0][0], variables[axes[0][0]])
         j, v = interpolate(axes[1][1], axes[1][0], variables[axes[1][0]])
-        i1 = min(i + 1, height - 1)
-        j1 = min(j + 1, width - 1)
+        i1 = min(i + 1, len(rows) - 1)
+        j1 = min(j + 1, len(rows[0]) - 1)
         return (rows[i][j] * (1 - u) * (1 - v) + rows[i1][j] * u * (1 - v)
                 + rows[i][j1] * (1 - u) * v + rows[i1][j1] * u * v)
 

@@ -101,25 +101,21 @@ class Cell:
         """The table's value at the grid point, in ns; where names cell, arc and table for the errors."""
         library = self.library
         template = table.args[0] if table.args else ""
-        shape = library.templates.get(template)
-        if shape is None:
+        if template not in library.templates:
             raise LibertyError(f"{library.path} line {table.line}: {where} has no grid, its template is {template!r}")
+        try:
+            axes = library.axes(table)
+            rows = library.rows(table, axes)
+        except LibertyError as error:
+            raise LibertyError(f"{error} ({where})") from None
 
         # position of the grid point on each axis
         targets = {
             "input_net_transition": DELAY_POINT["input_net_transition"] * 1000 / library.time_scale,
             "total_output_net_capacitance": DELAY_POINT["total_output_net_capacitance"] * 1000 / library.load_scale,
         }
-        positions, sizes = [], []
-        for n in (1, 2, 3):
-            variable = shape.attributes.get(f"variable_{n}")
-            if variable is None:
-                break
-            index = table.complex.get(f"index_{n}") or shape.complex.get(f"index_{n}")
-            if not index:
-                raise LibertyError(f"{library.path} line {table.line}: {where} has no index_{n}")
-            points = liberty.numbers(index[0][0])
-            sizes.append(len(points))
+        positions = []
+        for n, (variable, points) in enumerate(axes, 1):
             if variable in targets:
                 found = [i for i, point in enumerate(points) if math.isclose(point, targets[variable], rel_tol=1e-6)]
                 if not found:
@@ -133,16 +129,8 @@ class Cell:
                 positions.append(1)
             else:
                 raise LibertyError(f"{library.path} line {table.line}: {where} varies with {variable}, not handled")
-        if not 1 <= len(positions) <= 2:
-            raise LibertyError(f"{library.path} line {table.line}: {where} has {len(positions)} axes, not handled")
-
-        # a one-axis table is a single row
-        rows = [liberty.numbers(row) for row in table.complex.get("values", [()])[0]]
         if len(positions) == 1:
             positions.insert(0, 0)
-            sizes.insert(0, 1)
-        if len(rows) != sizes[0] or any(len(row) != sizes[1] for row in rows):
-            raise LibertyError(f"{library.path} line {table.line}: {where} values are not {sizes[0]} by {sizes[1]}")
         row, column = positions
         return rows[row][column] * library.time_scale / 1000
 

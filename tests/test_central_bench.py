@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import central_cells as bench  # noqa: E402
 from obt import liberty  # noqa: E402
+from obt.charlib import spice  # noqa: E402
 
 SLOW = bench.CORNERS["slow_1p08V_125C"]
 TYP = bench.CORNERS["typ_1p20V_25C"]
@@ -287,8 +287,6 @@ LOWEST, HIGHEST = 1.00, 1.12
 
 
 def drive_current(folder, corner, netlist, input_level, volts):
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(bench.SPICEINIT.read_text() + "\nset num_threads=1\n")
     start, stop = sorted(volts)
     text = "\n".join([
         "* drive current of INV_X1",
@@ -308,9 +306,8 @@ def drive_current(folder, corner, netlist, input_level, volts):
         ".end",
         "",
     ])
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    environment = spice.prepare(folder, text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     assert done.returncode == 0, done.stdout + done.stderr
     rows = [line.split() for line in (folder / "currents.txt").read_text().splitlines() if line.strip()]
     points = sorted((float(v), abs(float(i))) for v, i in rows)

@@ -292,3 +292,104 @@ def test_every_cell_gathers_and_writes_readable_liberty(tmp_path):
     rn_types = sorted(t.attributes["timing_type"] for t in flop.child("pin", "RN").children("timing"))
     assert rn_types == ["min_pulse_width", "recovery_rising", "removal_rising"]
     assert len(flop.children("leakage_power")) == 12
+
+
+# limits of the measurements, on made-up waveforms
+
+class Wave:
+    """A bench stand-in whose outputs are given waveforms."""
+
+    def __init__(self, vdd, time, values):
+        self.corner = spice.Corner("typ", "tt", vdd, 25, "typ", "typ", "typ")
+        self.time, self.values = time, values
+
+    def output(self, k, pin):
+        return self.time, self.values
+
+
+def rising_to(final, vdd=1.2):
+    return Wave(vdd, [0.0, 1e-10, 2e-10, 1e-9], [0.0, 0.0, final, final])
+
+
+@pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)])
+def test_edge_must_settle_within_two_percent(share, settled):
+    bench = rising_to(1.2 * (1 - share))
+    where = ("INV_X1", "A->Y", "typ", "p")
+    if settled:
+        delay, transition = measure.edge_figures(bench, 0, "Y", True, 5e-11, 0.0, 1e-9, where)
+        assert delay == pytest.approx(1e-10 + 0.5 / (1 - share) * 1e-10 - 5e-11)
+        assert transition == pytest.approx(0.6 / (1 - share) * 1e-10)
+    else:
+        with pytest.raises(CharError, match="has not settled"):
+            measure.edge_figures(bench, 0, "Y", True, 5e-11, 0.0, 1e-9, where)
+
+
+def test_edge_in_the_wrong_direction_is_an_error():
+    with pytest.raises(CharError, match="never crosses 50% falling"):
+        measure.edge_figures(rising_to(1.2), 0, "Y", False, 5e-11, 0.0, 1e-9, ("c", "a", "k", "p"))
+
+
+@pytest.mark.parametrize("final, expected, ok", [(0.09, 0, True), (0.11, 0, False), (0.91, 1, True), (0.89, 1, False)])
+def test_capture_within_ten_percent(final, expected, ok):
+    bench = Wave(1.0, [0.0, 1e-9, 2e-9], [1.0 - expected, final, final])
+    assert measure.captured(bench, 0, "Q", expected, 0.0, 2e-9, False) is ok
+
+
+@pytest.mark.parametrize("peak, ok", [(0.49, True), (0.51, False)])
+def test_standing_output_may_not_pass_half(peak, ok):
+    bench = Wave(1.0, [0.0, 1e-9, 2e-9], [0.0, peak, 0.0])
+    assert measure.captured(bench, 0, "Q", 0, 0.0, 2e-9, True) is ok
+    assert measure.captured(bench, 0, "Q", 0, 0.0, 2e-9, False) is True
+
+
+def flop_results(planned, clear_delays, pulses, charges):
+    results = []
+    for task in planned:
+        result = fake_result(task)
+        if task.function is measure.clear_row:
+            number = task.key[1]
+            result = {kind: [clear_delays[number]] * 7 for kind in tasks.TABLE_KINDS}
+        if task.function is measure.pulse_row and task.key[1] == "clear_low":
+            result = [pulses[task.key[2]]] * 5
+        if task.function is measure.pin_run and task.key[1] == "D":
+            result = dict(result, rise_charge=[charges[task.key[2] % 2]] * 7)
+        results.append(result)
+    return results
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flop_takes_the_worst_state(tmp_path, order):
+    corner = spice.corners()["typ_1p20V_25C"]
+    planned = tasks.plan("DFFR_X1", corner, None, tmp_path)
+    results = flop_results(planned, [0.3, 0.5, 0.2, 0.4][::order], [0.1, 0.2, 0.15, 0.12][::order],
+                           [2e-15, 6e-15][::order])
+    figures = tasks.gather("DFFR_X1", corner.name, planned, results)
+    clear = next(arc for arc in figures.arcs if arc["type"] == "clear")
+    assert clear["tables"]["cell_fall"][0][0] == 0.5
+    assert figures.pulses["clear_low"] == [0.2] * 5
+    assert figures.capacitance["D"][0] == pytest.approx(0.006)
+
+
+@pytest.mark.parametrize("start, ok", [(1.15, True), (1.05, False)])
+def test_seeded_copy_must_start_in_its_state(start, ok):
+    bench = measure.Bench(CELLS["DFFR_X1"], spice.Corner("typ", "tt", 1.2, 25, "typ", "typ", "typ"), None)
+    bench.seeds = {0: {"@Q": 1.2, "@QN": 0.0}}
+    bench.waves = {"time": [0.0, 1e-9], "v(o0_q)": [start, 1.2], "v(o0_qn)": [0.0, 0.0]}
+    if ok:
+        bench.check_start(("DFFR_X1", "setup_rise", "typ", "p"))
+    else:
+        with pytest.raises(CharError, match="not in the seeded state"):
+            bench.check_start(("DFFR_X1", "setup_rise", "typ", "p"))
+
+
+def test_error_lines_fail_a_run_unless_left_to_the_caller(tmp_path):
+    corner = spice.corners()["typ_1p20V_25C"]
+    netlist = spice.Netlist("LOAD", ("A", "B"), ".subckt LOAD A B\nC0 A B 1e-15\n.ends LOAD", tmp_path / "x")
+    body = ["v1 a 0 dc 1", "x0 a 0 LOAD"]
+    control = ["tran 1p 10p", "meas tran t_edge when v(a)=2 rise=1", 'echo "edge $&t_edge"']
+    text = spice.deck("a measure with no edge", corner, netlist, body, control)
+    where = ("LOAD", "edge", corner.name, "-")
+    with pytest.raises(CharError, match="reported an error"):
+        spice.run(tmp_path / "strict", text, where, waves=False)
+    assert "failed" in spice.run(tmp_path / "loose", text, where, waves=False, errors=False)
+    assert "Error" in (tmp_path / "loose/run.log").read_text()

@@ -43,6 +43,7 @@ class Bench:
         self.sources = {}
         self.copies = 0
         self.vectors = ["time"]
+        self.seeds = {}
 
     def source(self, waveform, own=None):
         """A source net; copies share one unless own names the copy and pin."""
@@ -55,11 +56,10 @@ class Bench:
         return self.sources[key]
 
     def add(self, inputs, load, own=False, seed=None):
-        """One copy: inputs maps each input pin to a waveform; every output gets load in farads.
+        """One copy: inputs maps each input pin to a waveform, and every output gets load in farads.
 
-        own is True for a source of its own on every pin, or the pins that get one.
-
-        A seed gives node voltages inside the copy (outputs as @PIN) for its operating point."""
+        own is True for a source of its own on every pin, or names the pins that get one. A seed gives
+        node voltages inside the copy (outputs as @PIN) for its operating point."""
         k = self.copies
         self.copies += 1
         nets = {}
@@ -82,7 +82,18 @@ class Bench:
         for node, volts in (seed or {}).items():
             name = nets[node[1:]] if node.startswith("@") else f"x{k}.{node}"
             self.lines.append(f".nodeset v({name})={volts:.6g}")
+        if seed:
+            self.seeds[k] = seed
         return k
+
+    def check_start(self, where):
+        """Every seeded copy starts with its outputs where the seed put them."""
+        for k, seed in self.seeds.items():
+            for pin in self.cell.outputs:
+                start = self.output(k, pin)[1][0]
+                if abs(start - seed[f"@{pin}"]) > CAPTURE_SHARE * self.corner.vdd:
+                    raise CharError(*where, f"copy {k} starts with {pin} at {start:.3f} V, "
+                                            f"not in the seeded state")
 
     def run(self, folder, title, stop, maxstep, where, extra=()):
         control = spice.transient(stop, maxstep, self.vectors, extra)
@@ -91,6 +102,7 @@ class Bench:
         for vector in self.vectors[1:]:
             if vector not in self.waves:
                 raise CharError(*where, f"ngspice wrote no {vector}")
+        self.check_start(where)
         return self
 
     def output(self, k, pin):
@@ -409,6 +421,7 @@ class TrialDeck:
         if self.shared:
             alters.append((f"v{self.shared_name}", spice.pwl_points(self.initial[self.shared], shared_edges)))
         self.bench.waves = self.session.transient(alters, stop, maxstep, self.bench.vectors, where)
+        self.bench.check_start(where)
         return self.bench
 
     def close(self):

@@ -176,8 +176,8 @@ def deck(title, corner, netlist, body, control):
     return "\n".join([f"* {title}", corner.header(), netlist.text, *body, corner.options(), *block, ".end", ""])
 
 
-def run(folder, text, where, waves=True):
-    """Runs a deck in its own folder on one thread; returns its waveforms by vector name, else its output."""
+def prepare(folder, text):
+    """A fresh run folder holding the deck and a one-thread .spiceinit; the environment for ngspice."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -186,12 +186,22 @@ def run(folder, text, where, waves=True):
 
     # ngspice sizes its OpenMP pool from num_threads and ignores OMP_NUM_THREADS
     init = kit_root() / "libs.tech/ngspice/.spiceinit"
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    return dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+ERRORS = re.compile(r"^\s*(Error|.*timestep too small|.*singular matrix)", re.M | re.I)
+
+
+def run(folder, text, where, waves=True, errors=True):
+    """Runs a deck in its own folder on one thread; returns its waveforms by vector name, else its output.
+
+    With errors False, error lines in the output are left to the caller (a measure that found no edge)."""
+    folder = Path(folder)
     try:
-        init_text = init.read_text()
+        environment = prepare(folder, text)
     except OSError as error:
-        raise CharError(*where, f"{init}: {error.strerror}") from None
-    (folder / ".spiceinit").write_text(init_text + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        raise CharError(*where, f"cannot set up {folder}: {error}") from None
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=NGSPICE_SECONDS)
@@ -202,7 +212,7 @@ def run(folder, text, where, waves=True):
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise CharError(*where, f"ngspice exit {done.returncode}, see {folder / 'run.log'}")
-    if re.search(r"^\s*(Error|.*timestep too small|.*singular matrix)", done.stdout + done.stderr, re.M | re.I):
+    if errors and ERRORS.search(done.stdout + done.stderr):
         raise CharError(*where, f"ngspice reported an error, see {folder / 'run.log'}")
     if not waves:
         return done.stdout
@@ -219,16 +229,10 @@ class Session:
 
     def __init__(self, folder, text, where):
         self.folder = Path(folder)
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        (self.folder / "deck.sp").write_text(text)
-        init = kit_root() / "libs.tech/ngspice/.spiceinit"
         try:
-            (self.folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+            environment = prepare(self.folder, text)
         except OSError as error:
-            raise CharError(*where, f"{init}: {error.strerror}") from None
-        environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+            raise CharError(*where, f"cannot set up {self.folder}: {error}") from None
         try:
             self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, text=True,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -258,7 +262,7 @@ class Session:
         text = "".join(output)
         self.log.write(text)
         self.log.flush()
-        if re.search(r"^\s*(Error|.*timestep too small|.*singular matrix)", text, re.M | re.I):
+        if ERRORS.search(text):
             raise CharError(*where, f"ngspice reported an error, see {self.folder / 'run.log'}")
         return text
 

@@ -13,7 +13,7 @@ Both commands work on a fresh machine; each installs the project's Python enviro
 | `make signoff` | builds the rule table, every cell's GDS and LEF, runs our template check, extracts and characterises the cells (`make lib`) and then runs `signoff run signoff/obt.toml` |
 | `make test` | runs the project's tests |
 
-CI runs `bash .ci/run`, which installs what is missing, runs `make test`, then `make signoff`, prints the wall time of each step and the open items of `signoff/pending`.
+CI runs `bash .ci/run`, which installs what is missing, runs `make test`, `make lib` and `make check`, prints the wall time of each step and the open items of `signoff/pending`.
 
 ## Tools
 
@@ -34,6 +34,7 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make test`, then `
 | `make lib` | `signoff extract` of every cell, then `build/lib/obt_CORNER.lib` at the three corners and `build/verilog/CELL.v` from the typical one; prints the core-seconds of each cell at each corner |
 | `make views` | makes `lib`, then copies the rule table, LEF, Liberty and Verilog from `build/` over the committed ones |
 | `make compare` | `doc/library_vs_kit.md` from the committed Liberty and the kit's |
+| `make check` | `signoff run signoff/obt.toml` alone, on what is built already |
 | `make bench` | DFFR_X1 and MUX2_X1 beside sg13g2_dfrbp_1 and sg13g2_mux2_1 in ngspice at the slow and typical corners, `build/benches/central_cells.md` |
 | `make blocks` | fails for now: no block is built yet |
 

@@ -72,3 +72,17 @@ Sign-off simulates capacitance, leakage and energy again only to within a factor
 ## Pool and time
 
 Every row run, table search and pin run is one task, and a pool of as many workers as cores runs them, each ngspice on one thread in its own folder. The constraint tables go first because they take longest. Runs are deterministic, so a rebuilt Liberty equals the committed one. A failed run, a missing crossing, an output that does not settle or a search that finds no threshold is an error that names the cell, the arc, the corner and the point, and no Liberty is written.
+
+`make lib` prints the core-seconds of each cell at each corner. The committed Liberty was made by `python -m obt.charlib INV_X1 XOR2_X1 MUX2_X1 DFFR_X1 TAP` on the 8-core machine, in 625 s of wall time:
+
+| cell | typ_1p20V_25C (s) | slow_1p08V_125C (s) | fast_1p32V_m40C (s) |
+|---|---|---|---|
+| INV_X1 | 6.4 | 3.9 | 3.6 |
+| XOR2_X1 | 66.4 | 41.9 | 54.4 |
+| MUX2_X1 | 112.4 | 100.0 | 112.6 |
+| DFFR_X1 | 1322.7 | 1504.9 | 1348.4 |
+| TAP | 0 | 0 | 0 |
+
+That is 4,678 core-seconds, of which DFFR_X1's six constraint tables take 2,841 and its pulse widths 608. The budget of 10 minutes on 8 cores for all twelve cells is not met. SDFFR_X1 has more constraint tables than DFFR_X1, so at this rate the twelve cells would need more than twice the budget.
+
+The cost lies in the eight-copy trials. A trial deck of the setup table (the 20th trial of the typical table) ran in 3.7 s and 1,450 iterations with its eight copies, and in 0.57 s and 520 iterations with one copy. Every copy's edges hold the time step small for all eight, so a trial costs about as much as twenty single-copy runs, and the search averages 2.2 trials a point. A bisection from the same guess would take about five single-copy runs a point. The design review keeps this as case d.

@@ -67,9 +67,7 @@ def plan(cell_name, corner, netlist, folder):
     tasks = []
 
     def add(key, function, *arguments):
-        name = "_".join(str(part) for part in key).replace(" ", "").replace("'", "")
-        for bad in "{}:,":
-            name = name.replace(bad, "")
+        name = "_".join(str(part) for part in key)
         tasks.append(Task(cell_name, corner.name, key, function,
                           (cell_name, corner, netlist, folder / name, *arguments)))
 

@@ -83,6 +83,6 @@ Every row run, table search and pin run is one task, and a pool of as many worke
 | DFFR_X1 | 1322.7 | 1504.9 | 1348.4 |
 | TAP | 0 | 0 | 0 |
 
-That is 4,678 core-seconds, of which DFFR_X1's six constraint tables take 2,841 and its pulse widths 608. The budget of 10 minutes on 8 cores for all twelve cells is not met. SDFFR_X1 has more constraint tables than DFFR_X1, so at this rate the twelve cells would need more than twice the budget.
+That is 4,678 core-seconds, of which DFFR_X1's six constraint tables take 2,841 and its pulse widths 608. The same step in CI, on a clean clone of the commit that added the task folder names, took 765 s and 6,039 core-seconds and wrote the same Liberty. Every task was about 30% slower there. The budget of 10 minutes on 8 cores for all twelve cells is not met. SDFFR_X1 has more constraint tables than DFFR_X1, so at this rate the twelve cells would need more than twice the budget.
 
-The cost lies in the eight-copy trials. A trial deck of the setup table (the 20th trial of the typical table) ran in 3.7 s and 1,450 iterations with its eight copies, and in 0.57 s and 520 iterations with one copy. Every copy's edges hold the time step small for all eight, so a trial costs about as much as twenty single-copy runs, and the search averages 2.2 trials a point. A bisection from the same guess would take about five single-copy runs a point. The design review keeps this as case d.
+The cost lies in the eight-copy trials. A trial deck of the setup table (the 20th trial of the typical table) ran in 3.7 s and 1,450 iterations with its eight copies, and in 0.57 s and 520 iterations with one copy. Every copy's edges hold the time step small for all eight, so a trial costs about as much as twenty single-copy runs, and the search averages 2.2 trials a point. A bisection from the same guess would take about five single-copy runs a point, because for most points the guess lies within ten resolutions of the value and each run halves the bracket. That is an estimate and has not been run. The design review keeps this as case d.

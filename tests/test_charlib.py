@@ -393,3 +393,19 @@ def test_error_lines_fail_a_run_unless_left_to_the_caller(tmp_path):
         spice.run(tmp_path / "strict", text, where, waves=False)
     assert "failed" in spice.run(tmp_path / "loose", text, where, waves=False, errors=False)
     assert "Error" in (tmp_path / "loose/run.log").read_text()
+
+
+def test_a_side_state_that_does_not_sensitise_is_an_error(tmp_path):
+    corner = spice.corners()["typ_1p20V_25C"]
+    with pytest.raises(CharError, match="does not sensitise"):
+        measure.combinational_row("MUX2_X1", corner, None, tmp_path, "A0", "Y", {"A1": 0, "S": 1}, 0.0966)
+
+
+def test_a_sense_that_changes_with_the_slew_is_an_error(tmp_path):
+    corner = spice.corners()["typ_1p20V_25C"]
+    planned = tasks.plan("INV_X1", corner, None, tmp_path)
+    results = [fake_result(task) for task in planned]
+    flipped = next(i for i, task in enumerate(planned) if task.key == ("arc", "Y", "A", 0, 3))
+    results[flipped] = dict(results[flipped], sense="positive_unate")
+    with pytest.raises(CharError, match="sense changes with the slew"):
+        tasks.gather("INV_X1", corner.name, planned, results)

@@ -88,9 +88,6 @@ class Netlist:
     path: Path
 
 
-DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-
-
 def find_netlist(cell, sources):
     """Netlist of cell from the first of sources that holds it."""
     for source in map(Path, sources):
@@ -114,45 +111,14 @@ def load_netlist(cell, source):
     else:
         raise BenchError(cell, "-", "netlist", f"{source} does not exist")
 
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
-    start = next((i for i, line in enumerate(lines)
-                  if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == cell), None)
-    if start is None:
-        raise BenchError(cell, "-", "netlist", f"no .subckt {cell} in {path}")
-    end = next((i for i in range(start + 1, len(lines))
-                if lines[i].split()[:1] and lines[i].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise BenchError(cell, "-", "netlist", f".subckt {cell} in {path} has no .ends")
-
-    ports = tuple(lines[start].split()[2:])
-    body = []
-    for line in lines[start + 1:end]:
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
-        name = words[0]
-        if name[0] in "Mm":
-            name = "X" + name
-            words[0] = name
-        if name[0] in "Xx":
-            model = next((w for w in reversed(words) if "=" not in w), None)
-            if model not in DEVICE_MODELS or len(words) < 6:
-                raise BenchError(cell, "-", "netlist", f"{path}: device line not handled: {line.strip()}")
-        elif name[0] not in "CcRr":
-            raise BenchError(cell, "-", "netlist", f"{path}: element line not handled: {line.strip()}")
-        body.append(" ".join(words))
-
-    head = "\n".join(lines[:start])
+    try:
+        found = spice.load_netlist(cell, path)
+    except spice.CharError as error:
+        raise BenchError(cell, "-", "netlist", error.message) from None
+    head = re.split(rf"^\.subckt\s+{re.escape(cell)}\s", path.read_text(), maxsplit=1, flags=re.I | re.M)[0]
     extracted = re.search(rf"^\*.*\b{re.escape(cell)}\b.*\bextracted\b", head, re.I | re.M)
     kind = "extracted" if extracted else "schematic"
-    text = "\n".join([f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}"])
-    return Netlist(cell, ports, text, kind, path)
+    return Netlist(cell, found.ports, found.text, kind, path)
 
 
 # decks

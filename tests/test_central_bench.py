@@ -230,7 +230,7 @@ def test_unknown_element_fails(tmp_path, line):
 
 
 def test_port_that_is_no_pin_fails(tmp_path):
-    (tmp_path / "INV_X1.cdl").write_text(".SUBCKT INV_X1 A Z VDD VSS\n.ENDS\n")
+    (tmp_path / "INV_X1.cdl").write_text(".SUBCKT INV_X1 A Z VDD VSS\nMN0 Z A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n")
     netlist = bench.load_netlist("INV_X1", tmp_path)
     with pytest.raises(bench.BenchError, match="port Z"):
         bench.instance(bench.CELLS["INV_X1"], netlist, {"A": "a", "Y": "y"})

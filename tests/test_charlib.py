@@ -143,7 +143,9 @@ def test_load_netlist_reads_ports_and_devices(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda t: t.replace(".ends INV_X1\n", ""), "no .ends"),
-    (lambda t: t.replace("Cw0 A VSS 1.2e-16", "R0 A VSS 10"), "element line not handled"),
+    (lambda t: t.replace("Cw0 A VSS 1.2e-16", "L0 A VSS 1e-9"), "element line not handled"),
+    (lambda t: t.replace("Cw0 A VSS 1.2e-16", "R0 A VSS 1k"), "resistor value not a number"),
+    (lambda t: t.replace("Cw0 A VSS 1.2e-16", "R0 A VSS -3"), "negative resistor"),
     (lambda t: t.replace("sg13_lv_nmos", "nokit_nmos"), "device line not handled"),
     (lambda t: t.replace("1.2e-16", "big"), "not a number"),
     (lambda t: t.replace("INV_X1 A Y", "XOR2_X1 A Y"), "no .subckt INV_X1"),

@@ -127,15 +127,16 @@ def load_netlist(cell, path):
             model = next((w for w in reversed(words) if "=" not in w), "")
             if model not in DEVICE_MODELS or len(words) < 6:
                 raise fail(f"{path}: device line not handled: {line.strip()}")
-        elif kind == "C":
+        elif kind in "CR":
+            element = "capacitor" if kind == "C" else "resistor"
             if len(words) != 4:
-                raise fail(f"{path}: capacitor line not handled: {line.strip()}")
+                raise fail(f"{path}: {element} line not handled: {line.strip()}")
             try:
                 value = float(words[3])
             except ValueError:
-                raise fail(f"{path}: capacitor value not a number: {line.strip()}") from None
+                raise fail(f"{path}: {element} value not a number: {line.strip()}") from None
             if value < 0:
-                raise fail(f"{path}: negative capacitor: {line.strip()}")
+                raise fail(f"{path}: negative {element}: {line.strip()}")
         else:
             raise fail(f"{path}: element line not handled: {line.strip()}")
         body.append(" ".join(words))

@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 ENV := .venv/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells views lib compare blocks bench test signoff check clean
+.PHONY: all cells views lib compare blocks gatelevel bench test signoff check clean
 
 all: signoff
 
@@ -45,14 +45,36 @@ lib: cells
 compare: $(ENV)
 	$(PYTHON) -m obt.compare --out doc/library_vs_kit.md
 
-blocks:
-	@echo "make blocks: no block is built yet" >&2
-	@exit 1
+# the central block: Yosys, OpenROAD with no buffering, resizing or clock tree, then the GDS from our cells
+BLOCK := build/block/central_block
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+SECONDS_SINCE = echo "$(1): $$(( $$(date +%s) - $(2) )) s"
 
-test: $(ENV)
+blocks: $(BLOCK).gds
+
+$(BLOCK).synth.v: rtl/central_block.v flow/synth.ys flow/cells_map.v views/lib/obt_typ_1p20V_25C.lib
+	mkdir -p $(@D)
+	@start=$$(date +%s); TMPDIR=/tmp yosys -q -l $(@D)/synth.log flow/synth.ys && $(call SECONDS_SINCE,synthesis,$$start)
+	@if grep -n "1'[bh]" $@; then echo "$@: the netlist holds a constant, and the central cells have no tie cell" >&2; exit 1; fi
+	@sed -n "/ cells$$/,/^$$/p" $(@D)/synth_stat.txt
+
+$(BLOCK).odb $(BLOCK).def $(BLOCK).v &: $(BLOCK).synth.v flow/block.tcl $(wildcard flow/platform/*.tcl) views/lef/obt.lef views/lef/obt_site.lef
+	@start=$$(date +%s); BLOCK=central_block NETLIST=$< OUT=$(@D) openroad -no_init -exit flow/block.tcl > $(@D)/pnr.log 2>&1 \
+		|| { tail -20 $(@D)/pnr.log; exit 1; }; $(call SECONDS_SINCE,place and route,$$start)
+	@cat $(@D)/central_block.cells.txt
+
+$(BLOCK).gds: $(BLOCK).def flow/merge_gds.py $(ENV) | cells
+	$(PYTHON) flow/merge_gds.py $< $@
+
+# the routed netlist in Icarus against the model
+gatelevel: $(BLOCK).v $(ENV)
+	$(PYTHON) -m obt.gatelevel $<
+
+test: $(ENV) $(BLOCK).v
 	$(PYTHON) -m pytest -q tests
 
-signoff: lib
+signoff: lib blocks
 	signoff run signoff/obt.toml
 
 # sign-off alone, on what is built already

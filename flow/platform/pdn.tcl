@@ -1,0 +1,11 @@
+# supply grid: the cells' Metal1 rails joined by Metal4 straps, which are the block's supply pins
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+
+define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid grid -layer Metal1 -width 0.48 -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 28.8 -offset 7.2
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+pdngen

@@ -51,9 +51,10 @@ that stands for it until the test lands.
        synthesis. Its clock tree is INV_X1 written into the RTL, its RTL has
        no constants, and TAP fills every gap. NWell and the tap strips run
        across every cell.
-     - `obt:routed` for the block. The abutment part is covered by the
-       abutment check in `signoff run`, which passes for every pair of
-       INV_X1 and TAP.
+     - Sign-off's `routed` check on the central block, built this way
+       (``doc/central_block.md``), with DRC and LVS of the block. The
+       abutment part is covered by the abutment check in `signoff run`,
+       which passes for every pair of the central cells.
    * - 4
      - CI cannot finish in 60 minutes. Bisecting 7 by 7 constraint tables at
        three corners takes about 44 core-minutes, and one gate-level run of a
@@ -121,8 +122,8 @@ that stands for it until the test lands.
 Cases from the second review of the plan
 ----------------------------------------
 
-The parts below are not built yet. Cases a and b follow from reading the plan,
-and no simulation of them has been run. Case c was run on a bit-level model of
+Cases a and b follow from reading the plan, and no simulation of them has been
+run. Their parts are not built yet. Case c was run on a bit-level model of
 the serialiser register (``python3 benches/serialiser_load.py``): of the 40,320
 one-hot load orders none sends more than seven of the eight bits of a word,
 loading in stage order sends only bit 7, and a common load sends all eight. Each
@@ -159,7 +160,9 @@ fix is written as a design rule in the die's design document.
        routed obt_core with extracted parasitics at all three corners. The
        extracted serialiser is hardened as a macro that the chip places
        unchanged.
-     - `review2:core_slack`
+     - The locked rows `core_setup_slack`, `core_hold_slack`,
+       `core_fclk_period` and `core_clk_period`, pending until the timing
+       bench exists, and `review2:core_slack` for obt_core.
    * - c
      - A one-hot ring on the eight load selects loads each stage in a
        different bit period. Loaded in order, every word bit but the last is
@@ -172,7 +175,75 @@ fix is written as a design rule in the die's design document.
        registered fanout tree, all inside the extracted serialiser. This
        replaces the one-hot ring of finding 1, and the copies keep its fanout
        of one.
-     - `review2:serialiser_common_load`
+     - The planted fault `staggered_select` feeds the central block's selects
+       as a one-hot ring, and the gate-level comparison with the model
+       catches it in sign-off's `faults` check (``doc/central_block.md``).
+       `review2:serialiser_common_load` stands for the two lanes of the
+       serdes macro.
+
+Findings of the reviewer of the changed plan
+--------------------------------------------
+
+The changed plan went to one more reviewer, who worked the cases below with the
+kit's slow-corner figures. None of these parts is built yet except the central
+block's lane, so most of them stand on a pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A capture pulse eight bit periods after the lanes' load takes the
+       deserialiser one bit early. The word is whole there only between the
+       eighth and ninth edge after the load, so nearly every word miscompares
+       and the counter saturates on a good die.
+     - high
+     - The capture select is the lanes' select delayed by nine bit periods,
+       plus one for each retiming flop, stated once as an RTL parameter that
+       the model also uses.
+     - `review2:capture_offset`, `review:loopback_phase` and the captured
+       words of `obt:spec:serialiser_bit_errors`
+   * - 11
+     - Timed as a Liberty model with arcs only at its pins, the serdes macro
+       hides a hold miss between two of its own stages at the fast corner,
+       where the serialiser bench does not run.
+     - high
+     - The `timing` bench times the routed serdes macro flat with its
+       extracted wires as well as the block, at all three corners, and
+       prints the worse slack of the two.
+     - `obt:spec:core_setup_slack`, `obt:spec:core_hold_slack`
+   * - 12
+     - A half-rate fallback of the lanes alone leaves the capture path
+       (select flop, MUX2_X1, setup) at the same 0.70 ns of 0.8 ns, so the
+       capture fails at the slow corner with the lanes.
+     - medium
+     - The fallback halves the rate of the whole macro and splits the
+       deserialiser 1:2 at its input.
+     - `obt:spec:serialiser_bit_errors` at the slow corner
+   * - 13
+     - The error counter can still step two word periods after the freeze is
+       applied (52 ns at a 312.5 MHz bit clock), so the next CLK edge, 20 ns
+       later, can capture a count in the middle of a carry.
+     - medium
+     - SE stays low while the freeze crosses, every SE-low edge captures
+       again, and a freeze acknowledge comes back through a two-stage
+       synchroniser on CLK into its own readout stage. A count is valid only
+       with the acknowledge set.
+     - `review2:freeze_acknowledge`
+   * - 14
+     - BRST is high for 16 of 385 bits of a short burst, so a 256-bit window
+       can hold no pulse, and a BRST lane stuck at zero passes with no error.
+     - low
+     - The bench drives BRST with a word stream that toggles every position,
+       counts the bits compared as the least over both lanes and the
+       captured words, and requires every leaf and capture flop to send a
+       one and a zero.
+     - `obt:spec:serialiser_flops_untoggled`
 
 Cases found while building the characteriser
 --------------------------------------------

@@ -37,14 +37,15 @@ initialize_floorplan -site $platform(site) \
     -core_area [list $margin_x $margin_y [expr {$core_width + $margin_x}] [expr {$core_height + $margin_y}]]
 source [file join $obt_root flow platform make_tracks.tcl]
 
-# taps end every row
+# Our cells carry their own well ties, so TAP only ends the rows here and fills the gaps after
+# placement; the tap distance is longer than any row.
 tapcell -endcap_master $platform(tap) -distance 1000 -tapcell_master $platform(tap)
 source [file join $obt_root flow platform pdn.tcl]
 
 # place
-global_placement -density 0.6 -skip_io
+global_placement -density uniform -skip_io
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density 0.6
+global_placement -density uniform
 detailed_placement
 optimize_mirroring
 check_placement -verbose

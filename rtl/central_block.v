@@ -46,18 +46,28 @@ module central_block (
 
     // reset synchronisers
     reg [1:0] csync;
-    reg [1:0] fsync;
+    reg       fsync;
 
     always @(posedge clk_leaf[0] or negedge RST_N)
         if (!RST_N) csync <= 2'b00;
         else        csync <= {csync[0], RST_N};
 
     always @(posedge fclk_leaf[0] or negedge RST_N)
-        if (!RST_N) fsync <= 2'b00;
-        else        fsync <= {fsync[0], RST_N};
+        if (!RST_N) fsync <= 1'b0;
+        else        fsync <= RST_N;
 
-    wire clk_rst_n  = csync[1];
-    wire fclk_rst_n = fsync[1];
+    wire clk_rst_n = csync[1];
+
+    // The second FCLK stage is four equal flops, each releasing at most eight others, because one
+    // DFFR_X1 cannot release all 31 within a bit period.
+    wire [3:0] fclk_rst_n;
+
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : g_release
+            DFFR_X1 u_dff (.D(fsync), .CLK(fclk_leaf[i == 0 ? 0 : 2 * i - 1]), .RN(RST_N),
+                           .Q(fclk_rst_n[i]), .QN());
+        end
+    endgenerate
 
     // shift chain, stage k on leaf (k + 2) / 6
     reg [63:0] chain;
@@ -75,8 +85,8 @@ module central_block (
     // divide by eight
     reg [3:0] johnson;
 
-    always @(posedge fclk_leaf[0] or negedge fclk_rst_n)
-        if (!fclk_rst_n) johnson <= 4'b0000;
+    always @(posedge fclk_leaf[0] or negedge fclk_rst_n[0])
+        if (!fclk_rst_n[0]) johnson <= 4'b0000;
         else             johnson <= {johnson[2:0], ~johnson[3]};
 
     wire load = johnson[0] & ~johnson[1];
@@ -110,8 +120,8 @@ module central_block (
 
     generate
         for (i = 0; i < 2; i = i + 1) begin : g_word
-            always @(posedge wclk_leaf[i] or negedge fclk_rst_n)
-                if (!fclk_rst_n) word[4 * i +: 4] <= 4'b0000;
+            always @(posedge wclk_leaf[i] or negedge fclk_rst_n[1])
+                if (!fclk_rst_n[1]) word[4 * i +: 4] <= 4'b0000;
                 else             word[4 * i +: 4] <= next_word(word[7:1]) >> (4 * i);
         end
     endgenerate
@@ -121,10 +131,10 @@ module central_block (
     wire [1:0] load_branch;
     wire [7:0] select;
 
-    DFFR_X1 u_load_root (.D(load), .CLK(fclk_leaf[1]), .RN(fclk_rst_n), .Q(load_root), .QN());
+    DFFR_X1 u_load_root (.D(load), .CLK(fclk_leaf[1]), .RN(fclk_rst_n[0]), .Q(load_root), .QN());
     generate
         for (i = 0; i < 2; i = i + 1) begin : g_load_branch
-            DFFR_X1 u_dff (.D(load_root), .CLK(fclk_leaf[1]), .RN(fclk_rst_n), .Q(load_branch[i]), .QN());
+            DFFR_X1 u_dff (.D(load_root), .CLK(fclk_leaf[1]), .RN(fclk_rst_n[0]), .Q(load_branch[i]), .QN());
         end
     endgenerate
 
@@ -134,10 +144,10 @@ module central_block (
 
     generate
         for (i = 0; i < 8; i = i + 1) begin : g_lane
-            DFFR_X1 u_select (.D(load_branch[i / 4]), .CLK(fclk_leaf[2 + i / 2]), .RN(fclk_rst_n),
+            DFFR_X1 u_select (.D(load_branch[i / 4]), .CLK(fclk_leaf[2 + i / 2]), .RN(fclk_rst_n[2 + i / 4]),
                               .Q(select[i]), .QN());
             MUX2_X1 u_leaf (.A0(lane[(i + 1) % 8]), .A1(word[i]), .S(select[i]), .Y(leaf[i]));
-            DFFR_X1 u_stage (.D(leaf[i]), .CLK(fclk_leaf[2 + i / 2]), .RN(fclk_rst_n), .Q(lane[i]), .QN());
+            DFFR_X1 u_stage (.D(leaf[i]), .CLK(fclk_leaf[2 + i / 2]), .RN(fclk_rst_n[2 + i / 4]), .Q(lane[i]), .QN());
         end
     endgenerate
 

@@ -53,11 +53,12 @@ SECONDS_SINCE = echo "$(1): $$(( $$(date +%s) - $(2) )) s"
 
 blocks: $(BLOCK).gds
 
-$(BLOCK).synth.v: rtl/central_block.v flow/synth.ys flow/cells_map.v views/lib/obt_typ_1p20V_25C.lib
+$(BLOCK).synth.v: rtl/central_block.v flow/synth.tcl flow/cells_map.v views/lib/obt_typ_1p20V_25C.lib
 	mkdir -p $(@D)
-	@start=$$(date +%s); TMPDIR=/tmp yosys -q -l $(@D)/synth.log flow/synth.ys && $(call SECONDS_SINCE,synthesis,$$start)
-	@if grep -n "1'[bh]" $@; then echo "$@: the netlist holds a constant, and the central cells have no tie cell" >&2; exit 1; fi
-	@sed -n "/ cells$$/,/^$$/p" $(@D)/synth_stat.txt
+	@start=$$(date +%s); TOP=central_block RTL=$< LIB=views/lib/obt_typ_1p20V_25C.lib OUT=$(@D) TMPDIR=/tmp \
+		yosys -q -l $(@D)/synth.log -c flow/synth.tcl || { tail -5 $(@D)/synth.log; exit 1; }; \
+		$(call SECONDS_SINCE,synthesis,$$start)
+	@sed -n "/ cells$$/,/^$$/p" $(@D)/central_block.stat.txt
 
 $(BLOCK).odb $(BLOCK).def $(BLOCK).v &: $(BLOCK).synth.v flow/block.tcl $(wildcard flow/platform/*.tcl) views/lef/obt.lef views/lef/obt_site.lef
 	@start=$$(date +%s); BLOCK=central_block NETLIST=$< OUT=$(@D) openroad -no_init -exit flow/block.tcl > $(@D)/pnr.log 2>&1 \

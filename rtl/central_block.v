@@ -34,15 +34,9 @@ module central_block (
     endgenerate
 
     // FCLK tree: 1 and 6 inverters
-    wire       fclk_root;
     wire [5:0] fclk_leaf;
 
-    INV_X1 u_fclk_root (.A(FCLK), .Y(fclk_root));
-    generate
-        for (i = 0; i < 6; i = i + 1) begin : g_fclk_leaf
-            INV_X1 u_inv (.A(fclk_root), .Y(fclk_leaf[i]));
-        end
-    endgenerate
+    clock_tree #(.LEAVES(6)) u_fclk_tree (.clock(FCLK), .leaf(fclk_leaf));
 
     // reset synchronisers
     reg [1:0] csync;
@@ -92,15 +86,9 @@ module central_block (
     wire load = johnson[0] & ~johnson[1];
 
     // word clock tree: 1 and 2 inverters
-    wire       wclk_root;
     wire [1:0] wclk_leaf;
 
-    INV_X1 u_wclk_root (.A(johnson[0]), .Y(wclk_root));
-    generate
-        for (i = 0; i < 2; i = i + 1) begin : g_wclk_leaf
-            INV_X1 u_inv (.A(wclk_root), .Y(wclk_leaf[i]));
-        end
-    endgenerate
+    clock_tree #(.LEAVES(2)) u_wclk_tree (.clock(johnson[0]), .leaf(wclk_leaf));
 
     // PRBS-7 word: bit 0 is sent first, the last seven bits are the state
     reg [7:0] word;
@@ -153,4 +141,22 @@ module central_block (
 
     assign DATA = lane[0];
 
+endmodule
+
+// two-level INV_X1 clock tree: one root inverter drives every leaf inverter
+module clock_tree #(
+    parameter LEAVES = 2
+) (
+    input  wire              clock,
+    output wire [LEAVES-1:0] leaf
+);
+    wire root;
+
+    INV_X1 u_root (.A(clock), .Y(root));
+    genvar i;
+    generate
+        for (i = 0; i < LEAVES; i = i + 1) begin : g_leaf
+            INV_X1 u_inv (.A(root), .Y(leaf[i]));
+        end
+    endgenerate
 endmodule

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -139,3 +140,34 @@ def test_one_bit_changed_in_the_expectation_fails(routed):
     changed_si = list(si)
     changed_si[100] ^= 1
     assert len(gatelevel.compare(changed_si, data, so)[1]) == 1
+
+
+# the flow's area report against the LEF sizes
+
+REPORT = ROOT / "build" / "block" / "central_block.cells.txt"
+
+
+def lef_sizes():
+    text = (ROOT / "views" / "lef" / "obt.lef").read_text()
+    return {name: float(width) * float(height)
+            for name, width, height in re.findall(r"MACRO (\w+).*?SIZE ([\d.]+) BY ([\d.]+) ;", text, re.S)}
+
+
+def test_area_report_adds_up():
+    if not REPORT.exists():
+        pytest.fail(f"{REPORT} is not built (make blocks)")
+    lines = REPORT.read_text().splitlines()
+    sizes = lef_sizes()
+    areas = {}
+    for line in lines[:-1]:
+        name, count, area = line.split()
+        assert float(area) == pytest.approx(int(count) * sizes[name], abs=0.01)
+        areas[name] = float(area)
+    summary = re.match(r"die ([\d.]+) x ([\d.]+) um, core ([\d.]+) um2, cells other than TAP ([\d.]+) um2, "
+                       r"utilisation ([\d.]+)%$", lines[-1])
+    assert summary, lines[-1]
+    width, height, core, logic, utilisation = map(float, summary.groups())
+    assert core == pytest.approx((width - 9.6) * (height - 10.08), abs=0.01)
+    assert sum(areas.values()) == pytest.approx(core, abs=0.01)
+    assert logic == pytest.approx(core - areas["TAP"], abs=0.01)
+    assert utilisation == pytest.approx(100 * logic / core, abs=0.05)

@@ -13,7 +13,7 @@ The central block is the first block placed and routed from our cells. It uses t
 
 ## Operation
 
-Each clock domain has its own two-stage reset synchroniser. Its first flop takes RST_N on D as well as on RN, so no constant is needed. On CLK the second flop releases all 64 chain flops, which a 20 ns period allows. On FCLK the second stage is four equal flops, each releasing at most eight others, because a single DFFR_X1 driving all 31 RN pins takes 1.25 ns to rise at the slow corner, more than a bit period. The flops of each domain leave reset just after the second edge of their clock after RST_N rises.
+Each clock domain has its own two-stage reset synchroniser. Its first flop takes RST_N on D as well as on RN, so no constant is needed. On CLK the second flop releases all 64 chain flops, which a 20 ns period allows. On FCLK the second stage is four equal flops, each releasing at most eight others, because a single DFFR_X1 driving all 31 RN pins is too slow for one bit period (see Not checked here). The flops of each domain leave reset just after the second edge of their clock after RST_N rises.
 
 On FCLK, a four-flop Johnson counter divides by eight. Its first stage is the word clock, and the state in which only the first stage is set gives a load pulse one bit period long every eight periods. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, three edges after the pulse. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 takes stage 0, because the next load overwrites it anyway and the RTL has no constants.
 
@@ -45,7 +45,7 @@ Each select flop shares a leaf with its own lane stage, and neighbouring stages 
 
 ## Synthesis
 
-Yosys (`flow/synth.ys`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The load tree, the select flops and the lane are instantiated in the RTL, because Yosys would otherwise merge the equal flops of the tree into one. The build stops if any cell is left unmapped or the netlist holds a constant.
+Yosys (`flow/synth.tcl`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The load tree, the select flops and the lane are instantiated in the RTL, because Yosys would otherwise merge the equal flops of the tree into one. The build stops if any cell is left unmapped or the netlist holds a constant. `tests/test_synthesis.py` runs the same script on small cases: every gate kind mapped and simulated against its RTL, and a constant output, a latch and a flop with no reset, which must each stop it.
 
 ## Place and route
 
@@ -63,7 +63,7 @@ From `make blocks` in the CI run named in the closing figures:
 | cells other than TAP | 6,955.20 um², 69.1% of the core |
 | sign-off `routed` | uses every central cell as now drawn; LVS 3,190 devices match; KLayout DRC no violation |
 
-Of the 37 INV_X1, 28 are the clock trees and 9 come from ABC. Seven of the 15 MUX2_X1 are AND gates. Two runs of the flow on the same netlist gave the same DEF. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its one net. In this DEF the eight select flops lie 8.4 to 27.1 um from their leaves, centre to centre along x plus y.
+Of the 37 INV_X1, 28 are the clock trees and 9 come from ABC. Seven of the 15 MUX2_X1 are AND gates. Two runs of the flow on the same netlist gave the same DEF. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its one net. In this DEF the eight select flops lie 8.4 to 25.0 um from their leaves, centre to centre along x plus y.
 
 ## Gate-level comparison
 
@@ -80,4 +80,4 @@ Two planted faults patch the RTL, and sign-off's `faults` check places and route
 
 ## Not checked here
 
-Icarus uses one delay a cell arc and no wire delay, so it cannot show a setup or hold miss. Static timing with the extracted wires is the `timing` bench, which is not built yet, and the rows `core_setup_slack`, `core_hold_slack`, `core_fclk_period` and `core_clk_period` stay pending until it is. A first OpenSTA run at the slow corner, with wires estimated from global routing and without the bench's constraints, showed the release of all 31 FCLK flops from one DFFR_X1 missing recovery by 0.61 ns, which led to the four release flops. It also times the word register into the lane in one bit period, where the design gives it four, and the word register's reset removal against word clock edges that the held divider never makes. Both need the bench's written constraints. Sign-off's `routed` check does not judge antennas or metal density, and our LEF carries no antenna areas.
+Icarus uses one delay a cell arc and no wire delay, so it cannot show a setup or hold miss. Static timing with the extracted wires is the `timing` bench, which is not built yet, and the rows `core_setup_slack`, `core_hold_slack`, `core_fclk_period` and `core_clk_period` stay pending until it is. A one-off OpenSTA run at the slow corner, with our slow Liberty, wires estimated from global routing and clocks written only for that run (not kept in the project), showed three things. With one second-stage flop on all 31 RN pins of the FCLK domain, its Q rose with a 1.27 ns transition and missed recovery by 0.61 ns, which led to the four release flops. It timed the word register into the lane in one bit period, where the design gives it four, and it timed the word register's reset removal against word clock edges that the held divider never makes. Both need the bench's written constraints. Sign-off's `routed` check does not judge antennas or metal density, and our LEF carries no antenna areas.

@@ -47,9 +47,10 @@ def main(argv=None):
     parser.add_argument("def_path")
     parser.add_argument("out")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--lef", action="append",
+    parser.add_argument("--lef", nargs="+",
                         default=[f"{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
-                                 "views/lef/obt_site.lef", "views/lef/obt.lef"])
+                                 "views/lef/obt_site.lef", "views/lef/obt.lef"],
+                        help="technology LEF first, then the cells' LEF")
     parser.add_argument("--map", default=f"{flow_home}/platforms/ihp-sg13g2/sg13g2.map")
     args = parser.parse_args(argv)
     layout = merge(args.def_path, args.lef, args.gds, args.map, args.out)

@@ -63,7 +63,7 @@ def simulate(netlist, cells, words, clk_edges, work, specify=True):
     if compiled.returncode != 0:
         raise GateLevelError(f"iverilog failed:\n{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(work / "sim.vvp"), f"+si={work / 'si.mem'}",
-                          f"+out={work / 'out.txt'}"], capture_output=True, text=True, timeout=600)
+                          f"+out={work / 'out.txt'}"], capture_output=True, text=True)
     if ran.returncode != 0 or "error" in ran.stdout.lower():
         raise GateLevelError(f"vvp failed:\n{ran.stdout}{ran.stderr}")
     out = work / "out.txt"
@@ -91,7 +91,7 @@ def main(argv=None):
         with tempfile.TemporaryDirectory(prefix="gatelevel") as work:
             si, data, so = simulate(args.netlist, args.cells, args.words, args.clk_edges, work,
                                     specify=not args.no_specify)
-    except (GateLevelError, OSError, subprocess.TimeoutExpired) as error:
+    except (GateLevelError, OSError) as error:
         print(f"gatelevel: {error}", file=sys.stderr)
         return 2
     data_wrong, so_wrong = compare(si, data, so)

@@ -3,7 +3,7 @@
 // word clock and a one-period load pulse; a PRBS-7 source (x^7 + x^6 + 1) makes eight bits a word on the
 // word clock, and one serialiser lane loads all eight leaves on the same FCLK edge through a registered
 // load tree with one select flop per leaf. Both clock domains leave reset through their own two-stage
-// synchroniser, and the clock trees are INV_X1 placed here, because the flow builds no tree.
+// synchroniser, and the clock trees are INV_X1 instantiated here, because the flow builds no tree.
 module central_block (
     input  wire FCLK,
     input  wire CLK,
@@ -81,7 +81,7 @@ module central_block (
 
     always @(posedge fclk_leaf[0] or negedge fclk_rst_n[0])
         if (!fclk_rst_n[0]) johnson <= 4'b0000;
-        else             johnson <= {johnson[2:0], ~johnson[3]};
+        else                johnson <= {johnson[2:0], ~johnson[3]};
 
     wire load = johnson[0] & ~johnson[1];
 
@@ -110,7 +110,7 @@ module central_block (
         for (i = 0; i < 2; i = i + 1) begin : g_word
             always @(posedge wclk_leaf[i] or negedge fclk_rst_n[1])
                 if (!fclk_rst_n[1]) word[4 * i +: 4] <= 4'b0000;
-                else             word[4 * i +: 4] <= next_word(word[7:1]) >> (4 * i);
+                else                word[4 * i +: 4] <= next_word(word[7:1]) >> (4 * i);
         end
     endgenerate
 

@@ -53,7 +53,7 @@ OpenROAD runs `flow/block.tcl` on the project platform `flow/platform/`, which r
 
 ## Results
 
-From `make blocks` in the CI run named in the closing figures:
+From the CI run (`bash .ci/run`) on a clean clone of main at 66845ab, whose `make blocks` took 1 s for synthesis and 15 s for place and route:
 
 | item | value |
 |---|---|
@@ -63,7 +63,7 @@ From `make blocks` in the CI run named in the closing figures:
 | cells other than TAP | 6,955.20 um², 69.1% of the core |
 | sign-off `routed` | uses every central cell as now drawn; LVS 3,190 devices match; KLayout DRC no violation |
 
-Of the 37 INV_X1, 28 are the clock trees and 9 come from ABC. Seven of the 15 MUX2_X1 are AND gates. Two runs of the flow on the same netlist gave the same DEF. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its one net. In this DEF the eight select flops lie 8.4 to 25.0 um from their leaves, centre to centre along x plus y.
+Of the 37 INV_X1, 28 are the clock trees and 9 come from ABC. Seven of the 15 MUX2_X1 are AND gates. Two runs of the flow on the same netlist gave the same DEF. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its one net. In the DEF of that run the eight select flops lie 8.4 to 25.0 um from their leaves, centre to centre along x plus y.
 
 ## Gate-level comparison
 
@@ -71,7 +71,7 @@ Of the 37 INV_X1, 28 are the clock trees and 9 come from ABC. Seven of the 15 MU
 
 The model computes the words bit-serially from the recurrence and places them by the edge table above. The tests check it against a bit-serial Fibonacci register and the period of 127, and check that one bit changed in the expectation is found.
 
-Two planted faults patch the RTL, and sign-off's `faults` check places and routes the block again and runs the comparison:
+Two planted faults patch the RTL, and sign-off's `faults` check places and routes the block again and runs the comparison. In the same CI run both were caught:
 
 | fault | patch | bits of DATA that differ |
 |---|---|---|

@@ -14,6 +14,7 @@ METALS = ["Metal1", "Metal2"]
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 CLASSES = {"TAP": "CORE WELLTAP"}
+CONDUCTORS = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2"]
 
 
 class LefError(RuntimeError):
@@ -51,8 +52,9 @@ def _rects(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def _pins(layout, cell, metal):
-    """Merged pin shapes of one metal, each named by the label inside it."""
+def _pins(layout, cell, metal, points=None):
+    """Merged pin shapes of one metal, each named by the label inside it; the label points are
+    collected by name into points where given."""
     pin_layer = layout.find_layer(*layers.gds(metal, "pin"))
     text_layer = layout.find_layer(*layers.gds(metal, "text"))
     nets = {}
@@ -67,8 +69,70 @@ def _pins(layout, cell, metal):
         names = {name for name, point in labels if polygon.inside(point)}
         if len(names) > 1:
             raise LefError(f"{cell.name}: one {metal} pin shape carries labels {sorted(names)}")
-        nets.setdefault(names.pop() if names else None, db.Region()).insert(polygon)
+        name = names.pop() if names else None
+        nets.setdefault(name, db.Region()).insert(polygon)
+        if points is not None and name is not None:
+            points.setdefault(name, []).extend(point for label, point in labels
+                                               if label == name and polygon.inside(point))
     return nets
+
+
+def _um2(value):
+    """um2 to four decimals without trailing zeros, as the kit's LEF prints antenna areas."""
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def antenna_areas(layout, cell):
+    """Gate and source/drain area in um2 reached by the net of every labelled pin, as
+    {pin: (gate, diffusion)}, from the layout's own connectivity."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name):
+        index = layout.find_layer(*layers.gds(name))
+        return l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
+
+    activ, psd, nwell = layer("Activ"), layer("pSD"), layer("NWell")
+    conductors = {name: layer(name) for name in CONDUCTORS}
+    poly = conductors["GatPoly"]
+
+    # The tap strips are Activ of the well's own type (pSD outside NWell, none inside) and are left out.
+    device = (activ - nwell - psd) + (activ & nwell & psd)
+    diffusion = device - poly
+    gate = poly & activ
+    l2n.register(diffusion, "diffusion")
+    l2n.register(gate, "gate")
+
+    # device diffusion and poly meet only through Cont
+    for region in [diffusion, gate, *conductors.values()]:
+        l2n.connect(region)
+    l2n.connect(gate, poly)
+    l2n.connect(diffusion, conductors["Cont"])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        l2n.connect(conductors[lower], conductors[upper])
+    l2n.extract_netlist()
+
+    # each pin's nets, probed at its labels
+    nets_of = {}
+    for metal in METALS:
+        points = {}
+        _pins(layout, cell, metal, points)
+        for pin, where in points.items():
+            nets = nets_of.setdefault(pin, {})
+            for point in where:
+                # probe_net also answers from the layers connected to the one probed
+                point = db.Point(point.x, point.y)
+                net = l2n.probe_net(conductors[metal], point)
+                if net is None or not any(polygon.inside(point) for polygon
+                                          in l2n.shapes_of_net(net, conductors[metal], True).each()):
+                    raise LefError(f"{cell.name}: label {pin} at {point} is not on drawn {metal}")
+                nets[net.cluster_id] = net
+
+    scale = layout.dbu ** 2
+
+    def area(nets, region):
+        return sum(l2n.shapes_of_net(net, region, True).merged().area() for net in nets.values()) * scale
+
+    return {pin: (area(nets, gate), area(nets, diffusion)) for pin, nets in nets_of.items()}
 
 
 def macro(layout, cell, ports):
@@ -100,6 +164,16 @@ def macro(layout, cell, ports):
     if extra or missing:
         raise LefError(f"{cell.name}: pins in layout and schematic differ (layout only {extra}, schematic only {missing})")
 
+    areas = antenna_areas(layout, cell)
+    for port, direction in ports:
+        if port in SUPPLIES:
+            continue
+        gate, drain = areas[port]
+        if direction == "OUTPUT" and drain <= 0:
+            raise LefError(f"{cell.name}: output {port} reaches no source or drain diffusion")
+        if gate <= 0 and drain <= 0:
+            raise LefError(f"{cell.name}: {direction.lower()} {port} reaches no transistor gate or diffusion")
+
     lines = [f"MACRO {cell.name}",
              f"  CLASS {CLASSES.get(cell.name, 'CORE')} ;",
              "  ORIGIN 0 0 ;",
@@ -113,6 +187,8 @@ def macro(layout, cell, ports):
         lines.append(f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;")
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += _antenna_lines(areas[port], next(metal for metal in METALS if metal in pins[port]))
         lines.append("    PORT")
         for metal in METALS:
             if metal in pins[port]:
@@ -131,6 +207,19 @@ def macro(layout, cell, ports):
         lines.append("  END")
     lines.append(f"END {cell.name}")
     return "\n".join(lines) + "\n"
+
+
+def _antenna_lines(areas, metal):
+    # An input that drives only diffusion, such as the D of a transmission gate, gets a diffusion
+    # area and no gate model, as the kit writes its antenna diode.
+    gate, drain = areas
+    lines = []
+    if drain > 0:
+        lines.append(f"    ANTENNADIFFAREA {_um2(drain)} LAYER {metal} ;")
+    if gate > 0:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines.append(f"      ANTENNAGATEAREA {_um2(gate)} LAYER {metal} ;")
+    return lines
 
 
 def library_lef(gds_dir, cdl_dir, names):

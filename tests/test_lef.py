@@ -1,12 +1,18 @@
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from obt import layers, lef, pcells
+from obt import layers, lef, pcells, template
 from obt.build import build_cell
+from obt.devices import Canvas
+from obt.kit import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
+LEF = ROOT / "views" / "lef" / "obt.lef"
 
 
 @pytest.fixture(scope="module")
@@ -86,3 +92,240 @@ def test_pins_follow_the_schematic_order():
     text = lef.macro(layout, cell, [("Y", "OUTPUT"), ("VSS", "INOUT"), ("A", "INPUT"), ("VDD", "INOUT")])
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert order == ["Y", "A", "VSS", "VDD"]
+
+
+# antenna areas
+def schematic_gate_areas(cell):
+    """Sum of W x L x m in um2 over the schematic's devices, by gate net."""
+    text = (ROOT / "cells" / f"{cell}.cdl").read_text()
+    body = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", text, re.M | re.S | re.I).group(0)
+    areas = {}
+    for line in body.splitlines():
+        if not line.startswith("M"):
+            continue
+        words = line.split()
+        values = dict(word.split("=") for word in words[6:])
+        w, length = (float(values[key].removesuffix("u")) for key in ("w", "l"))
+        gate = words[2]
+        areas[gate] = areas.get(gate, 0.0) + w * length * int(values.get("m", "1"))
+    return areas
+
+
+def signal_pins(direction):
+    return [(cell, port) for cell in pcells.CELLS
+            for port, way in lef.port_directions(ROOT / "cells" / f"{cell}.cdl", cell)
+            if way == direction and port not in lef.SUPPLIES]
+
+
+def lef_pins(text):
+    """Statements of every pin by (macro, pin): direction and antenna areas."""
+    found = {}
+    macro = pin = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            macro = words[1]
+        elif words[:1] == ["PIN"]:
+            pin = words[1]
+            found[(macro, pin)] = {}
+        elif words[:1] == ["END"] and words[1:] == [pin]:
+            pin = None
+        elif pin and words and words[0] in ("DIRECTION", "ANTENNAGATEAREA", "ANTENNADIFFAREA", "ANTENNAMODEL"):
+            found[(macro, pin)][words[0]] = words[1] if words[0] in ("DIRECTION", "ANTENNAMODEL") else float(words[1])
+    return found
+
+
+def test_inverter_areas_match_hand_calculation():
+    layout, cell = build_cell("INV_X1")
+    areas = lef.antenna_areas(layout, cell)
+
+    # A: L = 0.13 um over W = 0.74 um (MN0) and 1.12 um (MP0), 0.2418 um2
+    assert areas["A"][0] == pytest.approx(0.13 * (0.74 + 1.12), rel=0.01)
+
+    # Y: each drain runs from the gate edge over Cnt.f 0.11 + Cnt.a 0.16 + Cnt.c 0.07 = 0.34 um of Activ,
+    # so 0.34 x (0.74 + 1.12) = 0.6324 um2
+    assert areas["Y"][1] == pytest.approx((0.11 + 0.16 + 0.07) * (0.74 + 1.12), rel=0.01)
+    assert areas["A"][1] == 0 and areas["Y"][0] == 0
+
+
+@pytest.mark.parametrize("cell,pin", signal_pins("INPUT"))
+def test_gate_area_equals_schematic(cell, pin):
+    layout, top = build_cell(cell)
+    measured = lef.antenna_areas(layout, top)[pin][0]
+    assert measured == pytest.approx(schematic_gate_areas(cell).get(pin, 0.0), rel=0.01, abs=1e-6)
+
+
+DRIVES_DIFFUSION_ONLY = pytest.mark.xfail(
+    reason="D of DFFR_X1 drives only the input transmission gate's drains (MN2, MP2), no gate", strict=True)
+
+
+@pytest.mark.parametrize("cell,pin", [pytest.param(*item, marks=DRIVES_DIFFUSION_ONLY)
+                                      if item == ("DFFR_X1", "D") else item
+                                      for item in signal_pins("INPUT")])
+def test_committed_input_has_gate_area(cell, pin):
+    statements = lef_pins(LEF.read_text())[(cell, pin)]
+    assert statements["DIRECTION"] == "INPUT"
+    assert statements["ANTENNAMODEL"] == "OXIDE1"
+    assert statements["ANTENNAGATEAREA"] > 0
+
+
+@pytest.mark.parametrize("cell,pin", signal_pins("OUTPUT"))
+def test_committed_output_has_diffusion_area(cell, pin):
+    statements = lef_pins(LEF.read_text())[(cell, pin)]
+    assert statements["DIRECTION"] == "OUTPUT"
+    assert statements["ANTENNADIFFAREA"] > 0
+
+
+def test_input_on_diffusion_only_gets_diffusion_area():
+    statements = lef_pins(LEF.read_text())[("DFFR_X1", "D")]
+    assert "ANTENNAGATEAREA" not in statements and "ANTENNAMODEL" not in statements
+
+    # the source/drain beside the input gate: 0.34 um x (0.57 + 0.42) um
+    assert statements["ANTENNADIFFAREA"] == pytest.approx(0.34 * (0.57 + 0.42), rel=0.01)
+
+
+def test_supplies_have_no_antenna_areas():
+    pins = lef_pins(LEF.read_text())
+    for cell in pcells.CELLS:
+        for supply in lef.SUPPLIES:
+            assert set(pins[(cell, supply)]) == {"DIRECTION"}
+
+
+def test_inverter_written_in_kit_format():
+    text = LEF.read_text()
+    inverter = text[text.index("MACRO INV_X1"):text.index("END INV_X1")]
+    assert ("  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n"
+            "      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;\n    PORT\n") in inverter
+    assert ("  PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n"
+            "    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;\n    PORT\n") in inverter
+
+
+def test_area_text_has_four_decimals():
+    assert lef._um2(0.24184) == "0.2418"
+    assert lef._um2(0.24186) == "0.2419"
+    assert lef._um2(0.884) == "0.884"
+    assert lef._um2(2.0) == "2"
+
+
+PROBE_PORTS = [("A", "INPUT"), ("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
+
+
+def probe_cell(gate_contact=True, drain_contact=True, tap=False):
+    """Three sites with one NMOS, 0.40 um wide and 0.13 um long, A on its poly and Y on the diffusion
+    right of the gate, 0.33 um long."""
+    layout = db.Layout()
+    layout.dbu = template.DBU
+    cell = layout.create_cell("PROBE")
+    canvas = Canvas(layout, cell, 3 * template.SITE)
+    canvas.base()
+    canvas.box("Activ", 300, 600, 1100, 1000)
+    canvas.box("GatPoly", 640, 420, 770, 1450)
+    if gate_contact:
+        canvas.poly_contact(705, 1600)
+    else:
+        canvas.box("GatPoly", 555, 1450, 855, 1750)
+    canvas.pin("A", 500, 1520, 1000, 1680, (705, 1600))
+    if drain_contact:
+        canvas.box("Cont", 900, 720, 1060, 880)
+    canvas.pin("Y", 880, 700, 1080, 1200, (980, 800))
+    if tap:
+        canvas.box("pSD", 280, 580, 1120, 1020)
+    return layout, cell
+
+
+def test_probe_cell_areas_match_hand_calculation():
+    text = lef.macro(*probe_cell(), PROBE_PORTS)
+
+    # A: 0.13 x 0.40 = 0.052 um2; Y: from the gate edge at 0.77 um to the Activ end at 1.10 um, 0.33 x 0.40
+    assert "ANTENNAGATEAREA 0.052 LAYER Metal1 ;" in text
+    assert "ANTENNADIFFAREA 0.132 LAYER Metal1 ;" in text
+
+
+def test_input_label_off_the_poly_fails():
+    with pytest.raises(lef.LefError, match="input A reaches no transistor gate or diffusion"):
+        lef.macro(*probe_cell(gate_contact=False), PROBE_PORTS)
+
+
+def test_output_without_drain_contact_fails():
+    with pytest.raises(lef.LefError, match="output Y reaches no source or drain diffusion"):
+        lef.macro(*probe_cell(drain_contact=False), PROBE_PORTS)
+
+
+def test_tap_diffusion_is_not_counted():
+    with pytest.raises(lef.LefError, match="output Y reaches no source or drain diffusion"):
+        lef.macro(*probe_cell(tap=True), PROBE_PORTS)
+
+
+def test_inverter_without_gate_contact_fails():
+    layout, cell, ports = _inverter()
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*layers.gds("Activ"))))
+    contacts = cell.shapes(layout.layer(*layers.gds("Cont")))
+    on_poly = [shape for shape in contacts.each() if activ.interacting(db.Region(shape.polygon)).is_empty()]
+    assert len(on_poly) == 1
+    contacts.erase(on_poly[0])
+    with pytest.raises(lef.LefError, match="INV_X1: input A reaches no transistor gate"):
+        lef.macro(layout, cell, ports)
+
+
+def test_label_off_drawn_metal_fails():
+    layout, cell = probe_cell()
+    cell.shapes(layout.layer(*layers.gds("Metal1"))).clear()
+    with pytest.raises(lef.LefError, match="not on drawn Metal1"):
+        lef.macro(layout, cell, PROBE_PORTS)
+
+
+OPENROAD_READ = """
+import os
+import sys
+from openroad import Tech
+
+tech = Tech()
+for path in sys.argv[1:]:
+    tech.readLef(path)
+for lib in tech.getDB().getLibs():
+    for master in lib.getMasters():
+        for mterm in master.getMTerms():
+            model = mterm.getDefaultAntennaModel()
+            for value, layer in model.getGateArea() if model else []:
+                print("GATE", master.getName(), mterm.getName(), layer.getName(), value)
+            for value, layer in mterm.getDiffArea():
+                print("DIFF", master.getName(), mterm.getName(), layer.getName(), value)
+"""
+
+
+def test_openroad_reads_antenna_areas(tmp_path):
+    # Tcl's odb returns no antenna areas, as they come back through an output argument, so the
+    # read goes through OpenROAD's Python.
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        pytest.fail("openroad is not on PATH")
+    script = tmp_path / "read_antenna.py"
+    script.write_text(OPENROAD_READ)
+    tech = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    run = subprocess.run([openroad, "-python", "-no_init", "-exit", str(script), str(tech),
+                          str(ROOT / "views" / "lef" / "obt_site.lef"), str(LEF)],
+                         capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not re.search(r"WARNING|ERROR", run.stdout + run.stderr), run.stdout + run.stderr
+
+    read = {}
+    for line in run.stdout.splitlines():
+        if line.startswith(("GATE ", "DIFF ")):
+            kind, cell, pin, layer, value = line.split()
+            assert layer == "Metal1"
+            read[(kind, cell, pin)] = float(value)
+
+    written = {}
+    for cell in pcells.CELLS:
+        layout, top = build_cell(cell)
+        for pin, (gate, drain) in lef.antenna_areas(layout, top).items():
+            if pin in lef.SUPPLIES:
+                continue
+            if gate > 0:
+                written[("GATE", cell, pin)] = gate
+            if drain > 0:
+                written[("DIFF", cell, pin)] = drain
+    assert set(read) == set(written)
+    for key, value in written.items():
+        assert read[key] == pytest.approx(value, abs=5e-5), key
+    assert {pin for kind, _, pin in read if kind == "GATE"} >= {"A", "CLK", "RN", "S", "A0", "A1"}

@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 ENV := .venv/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells views lib compare blocks gatelevel bench test signoff check clean
+.PHONY: all cells views lib compare blocks streams gatelevel bench test signoff check check-block clean
 
 all: signoff
 
@@ -68,7 +68,11 @@ $(BLOCK).odb $(BLOCK).def $(BLOCK).v &: $(BLOCK).synth.v flow/block.tcl $(wildca
 $(BLOCK).gds: $(BLOCK).def flow/merge_gds.py $(ENV) | cells
 	$(PYTHON) flow/merge_gds.py $< $@
 
-# the routed netlist in Icarus against the model
+# the model's streams that the central block's testbench reads
+streams: $(ENV)
+	$(PYTHON) -m obt.block_model --out benches/central_block
+
+# the routed netlist in Icarus, with the cells' specify delays, against the model's streams
 gatelevel: $(BLOCK).v $(ENV)
 	$(PYTHON) -m obt.gatelevel $<
 
@@ -77,10 +81,14 @@ test: $(ENV) $(BLOCK).v
 
 signoff: lib blocks
 	signoff run signoff/obt.toml
+	signoff run signoff/central_block.toml
 
-# sign-off alone, on what is built already
+# sign-off alone, on what is built already: the library, then the central block as a block design
 check:
 	signoff run signoff/obt.toml
+
+check-block:
+	signoff run signoff/central_block.toml
 
 clean:
 	rm -rf build

@@ -160,9 +160,9 @@ fix is written as a design rule in the die's design document.
        routed obt_core with extracted parasitics at all three corners. The
        extracted serialiser is hardened as a macro that the chip places
        unchanged.
-     - The locked rows `core_setup_slack`, `core_hold_slack`,
-       `core_fclk_period` and `core_clk_period`, pending until the timing
-       bench exists, and `review2:core_slack` for obt_core.
+     - The slack check of each block's sign-off at all three corners: the
+       central block's now (finding 20), and `review2:core_slack` for serdes
+       and obt_core.
    * - c
      - A one-hot ring on the eight load selects loads each stage in a
        different bit period. Loaded in order, every word bit but the last is
@@ -213,10 +213,10 @@ block's lane, so most of them stand on a pending row.
        hides a hold miss between two of its own stages at the fast corner,
        where the serialiser bench does not run.
      - high
-     - The `timing` bench times the routed serdes macro flat with its
-       extracted wires as well as the block, at all three corners, and
-       prints the worse slack of the two.
-     - `obt:spec:core_setup_slack`, `obt:spec:core_hold_slack`
+     - The routed serdes macro is signed off at its own level, with its
+       inner paths timed flat at all three corners, before the chip that
+       places it.
+     - `review2:core_slack`
    * - 12
      - A half-rate fallback of the lanes alone leaves the capture path
        (select flop, MUX2_X1, setup) at the same 0.70 ns of 0.8 ns, so the
@@ -273,3 +273,90 @@ the meantime.
        (about five runs a point), and take the parallelism from the many
        independent points of the three corners.
      - `review:ci_budget`
+
+Fourth round: the die's blocks under the sign-off command's block kind
+---------------------------------------------------------------------
+
+The plan had us write a timing bench for the routed core. The sign-off command
+has a kind for digital designs that times a block itself and judges much more,
+so each digital level of the die now gets a block configuration, the central
+block first. The change went to one reviewer, who read it against the
+specification, the plan, the command's help on the block kind and a scratch
+run of that kind on the central block of c9079c0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Our own timing bench would have duplicated the command's block timing
+       and left out clock slew and skew, fanout, port buffers, unconstrained
+       endpoints, exception reasons, crossings, equivalence, antennas, the
+       power grid and IR drop. The scratch run found setup −167 ps at the slow
+       corner into the load tree's root, a synchroniser flop on 64 reset pins
+       (366 fF), four unbuffered ports, an unclocked word register and TAP
+       fillers off the supply nets.
+     - high
+     - Each digital level gets a block configuration on a variant platform of
+       our library, with locked clocks, uncertainty, port budgets and
+       asynchronous inputs. The four ``core_*`` rows leave the library's
+       limits. The bench is written for Verilator and Icarus alike.
+     - ``signoff run signoff/central_block.toml`` in CI
+       (``doc/central_block.md``, Sign-off). Its one open item is
+       `central_block:mutants:control`.
+   * - 21
+     - The load decode (an INV_X1 into a MUX2_X1) misses setup by 167 ps at
+       the slow corner under 50 ps of uncertainty and 5% derates, and the
+       half-rate fallback left the divider and load tree at full rate.
+     - high
+     - The decode is one MUX2_X1 deep, and the fallback halves the whole
+       macro. The central block decodes the state 1111 from the first and
+       last counter stages' Q, because a decode from one Q and one QN still
+       missed by 28 ps at the slow corner (our QN is slower than Q).
+     - The central block's slack check at the slow corner. `serdes` has no
+       configuration yet (`review2:core_slack`).
+   * - 22
+     - The central block could not pass every check: no antenna areas in our
+       LEF, a synchroniser flop on 64 reset pins, RST_N on 9 pins, four ports
+       with no buffer.
+     - high
+     - Antenna areas for every cell from the central cells on. Reset trees of
+       at most eight loads with release flops in each domain, a pair of
+       INV_X1 at every data port, TAP fillers joined to the supplies.
+     - The central block's antenna, electrical and grid checks, and
+       ``tests/test_lef.py`` for the antenna areas.
+   * - 23
+     - DATA and BRST leave through output pads that cannot carry 1.25 Gb/s,
+       so a ``*`` port budget on an 800 ps FCLK fails setup at the chip.
+     - high
+     - The chip times DATA and BRST in a second mode at the pads' rate and
+       cuts them in the full-rate mode with a written reason.
+     - `review4:output_pad_mode`
+   * - 24
+     - Forcing an inner net to make the loopback count N cannot be done by a
+       block bench, so the counter's increments and saturation would stay
+       untested and open to surviving mutants.
+     - medium
+     - A configuration bit injects one error per SE-low apply edge, so the
+       bench reaches N from the ports.
+     - `review4:error_inject`
+   * - 25
+     - The CI budget left out the block configurations and their order, and
+       sized benches at the command's 40 s ceiling, which mutants and gate
+       simulation multiply.
+     - medium
+     - Two block levels in the budget, `serdes` before the chip, the central
+       block in the chip's place until then, benches of about 10 s.
+     - CI's printed wall time and core-seconds of each step, and
+       `review:ci_budget`. The central block's two bench runs simulate in
+       0.03 s on the RTL.
+
+The reviewer also noted that the crossings check may reject one first stage
+that feeds several release flops. The central block therefore has a
+two-stage synchroniser in each domain whose last stage feeds the release
+flops, and its crossings check passes with four reset crossings.

@@ -50,6 +50,7 @@ detailed_placement
 optimize_mirroring
 check_placement -verbose
 filler_placement $platform(tap)
+global_connect
 check_placement -verbose
 
 # route

@@ -2,8 +2,9 @@
 // A 64-stage shift chain on CLK carries SI to SO. On FCLK, a Johnson counter divides by eight to make the
 // word clock and a one-period load pulse; a PRBS-7 source (x^7 + x^6 + 1) makes eight bits a word on the
 // word clock, and one serialiser lane loads all eight leaves on the same FCLK edge through a registered
-// load tree with one select flop per leaf. Both clock domains leave reset through their own two-stage
-// synchroniser, and the clock trees are INV_X1 instantiated here, because the flow builds no tree.
+// load tree with one select flop per leaf. Each clock domain leaves reset through a two-stage synchroniser
+// and release flops that drive at most eight reset pins each. The central cells have no buffer, so the
+// clock trees and the port buffers are INV_X1 instantiated here.
 module central_block (
     input  wire FCLK,
     input  wire CLK,
@@ -13,14 +14,26 @@ module central_block (
     output wire DATA
 );
 
-    // CLK tree: 1, 2, 4 and 11 inverters, six flops a leaf
-    wire       clk_root;
-    wire [1:0] clk_trunk;
-    wire [3:0] clk_branch;
-    wire [10:0] clk_leaf;
+    genvar i;
+
+    // port buffers
+    wire rst_n_in;
+    wire si_in;
+    wire so_out;
+    wire data_out;
+
+    port_buffer u_rst_n_buffer (.in(RST_N), .out(rst_n_in));
+    port_buffer u_si_buffer (.in(SI), .out(si_in));
+    port_buffer u_so_buffer (.in(so_out), .out(SO));
+    port_buffer u_data_buffer (.in(data_out), .out(DATA));
+
+    // CLK tree: 1, 2, 4 and 13 inverters
+    wire        clk_root;
+    wire [1:0]  clk_trunk;
+    wire [3:0]  clk_branch;
+    wire [12:0] clk_leaf;
 
     INV_X1 u_clk_root (.A(CLK), .Y(clk_root));
-    genvar i;
     generate
         for (i = 0; i < 2; i = i + 1) begin : g_clk_trunk
             INV_X1 u_inv (.A(clk_root), .Y(clk_trunk[i]));
@@ -28,67 +41,88 @@ module central_block (
         for (i = 0; i < 4; i = i + 1) begin : g_clk_branch
             INV_X1 u_inv (.A(clk_trunk[i / 2]), .Y(clk_branch[i]));
         end
-        for (i = 0; i < 11; i = i + 1) begin : g_clk_leaf
-            INV_X1 u_inv (.A(clk_branch[i / 3]), .Y(clk_leaf[i]));
+        for (i = 0; i < 13; i = i + 1) begin : g_clk_leaf
+            INV_X1 u_inv (.A(clk_branch[i / 4]), .Y(clk_leaf[i]));
         end
     endgenerate
 
-    // FCLK tree: 1 and 6 inverters
-    wire [5:0] fclk_leaf;
+    // FCLK tree: 1 and 8 inverters, four flops a leaf at most
+    wire [7:0] fclk_leaf;
 
-    clock_tree #(.LEAVES(6)) u_fclk_tree (.clock(FCLK), .leaf(fclk_leaf));
+    clock_tree #(.LEAVES(8)) u_fclk_tree (.clock(FCLK), .leaf(fclk_leaf));
 
-    // reset synchronisers
+    // CLK reset: synchroniser, then eight release flops of eight chain stages each
     reg [1:0] csync;
-    reg       fsync;
 
-    always @(posedge clk_leaf[0] or negedge RST_N)
-        if (!RST_N) csync <= 2'b00;
-        else        csync <= {csync[0], RST_N};
+    always @(posedge clk_leaf[0] or negedge rst_n_in)
+        if (!rst_n_in) csync <= 2'b00;
+        else           csync <= {csync[0], rst_n_in};
 
-    always @(posedge fclk_leaf[0] or negedge RST_N)
-        if (!RST_N) fsync <= 1'b0;
-        else        fsync <= RST_N;
-
-    wire clk_rst_n = csync[1];
-
-    // The second FCLK stage is four equal flops, each releasing at most eight others, because one
-    // DFFR_X1 cannot release all 31 within a bit period.
-    wire [3:0] fclk_rst_n;
+    // The synchroniser drives 16 release pins, so two levels of inverter pairs spread it to four pins a net.
+    wire [1:0] csync_spread;
+    wire [3:0] clk_release_in;
+    wire [7:0] clk_rst_n;
 
     generate
-        for (i = 0; i < 4; i = i + 1) begin : g_release
-            DFFR_X1 u_dff (.D(fsync), .CLK(fclk_leaf[i == 0 ? 0 : 2 * i - 1]), .RN(RST_N),
-                           .Q(fclk_rst_n[i]), .QN());
+        for (i = 0; i < 2; i = i + 1) begin : g_csync_spread
+            INV_X1 u_inv (.A(csync[1]), .Y(csync_spread[i]));
+        end
+        for (i = 0; i < 4; i = i + 1) begin : g_clk_release_in
+            INV_X1 u_inv (.A(csync_spread[i / 2]), .Y(clk_release_in[i]));
+        end
+        // flop order along the CLK leaves: csync, then each release flop ahead of its eight stages
+        for (i = 0; i < 8; i = i + 1) begin : g_clk_release
+            DFFR_X1 u_dff (.D(clk_release_in[i / 2]), .CLK(clk_leaf[(2 + 9 * i) * 13 / 74]),
+                           .RN(clk_release_in[i / 2]), .Q(clk_rst_n[i]), .QN());
         end
     endgenerate
 
-    // shift chain, stage k on leaf (k + 2) / 6
+    // shift chain
     reg [63:0] chain;
 
     generate
         for (i = 0; i < 64; i = i + 1) begin : g_chain
-            always @(posedge clk_leaf[(i + 2) / 6] or negedge clk_rst_n)
-                if (!clk_rst_n) chain[i] <= 1'b0;
-                else            chain[i] <= (i == 0) ? SI : chain[i - 1];
+            always @(posedge clk_leaf[(3 + i + i / 8) * 13 / 74] or negedge clk_rst_n[i / 8])
+                if (!clk_rst_n[i / 8]) chain[i] <= 1'b0;
+                else                   chain[i] <= (i == 0) ? si_in : chain[i - 1];
         end
     endgenerate
 
-    assign SO = chain[63];
+    assign so_out = chain[63];
 
-    // divide by eight
-    reg [3:0] johnson;
+    // FCLK reset: synchroniser, then four release flops
+    reg [1:0] fsync;
 
-    always @(posedge fclk_leaf[0] or negedge fclk_rst_n[0])
-        if (!fclk_rst_n[0]) johnson <= 4'b0000;
-        else                johnson <= {johnson[2:0], ~johnson[3]};
+    always @(posedge fclk_leaf[1] or negedge rst_n_in)
+        if (!rst_n_in) fsync <= 2'b00;
+        else           fsync <= {fsync[0], rst_n_in};
 
-    wire load = johnson[0] & ~johnson[1];
+    wire [3:0] fclk_rst_n;
 
-    // word clock tree: 1 and 2 inverters
+    DFFR_X1 u_fclk_release_0 (.D(fsync[1]), .CLK(fclk_leaf[1]), .RN(fsync[1]), .Q(fclk_rst_n[0]), .QN());
+    DFFR_X1 u_fclk_release_1 (.D(fsync[1]), .CLK(fclk_leaf[1]), .RN(fsync[1]), .Q(fclk_rst_n[1]), .QN());
+    DFFR_X1 u_fclk_release_2 (.D(fsync[1]), .CLK(fclk_leaf[2]), .RN(fsync[1]), .Q(fclk_rst_n[2]), .QN());
+    DFFR_X1 u_fclk_release_3 (.D(fsync[1]), .CLK(fclk_leaf[2]), .RN(fsync[1]), .Q(fclk_rst_n[3]), .QN());
+
+    // divide by eight: a Johnson counter whose last stage is the word clock
+    wire [3:0] johnson;
+    wire       johnson_n;
+
+    DFFR_X1 u_divider_0 (.D(johnson_n), .CLK(fclk_leaf[0]), .RN(fclk_rst_n[0]), .Q(johnson[0]), .QN());
+    DFFR_X1 u_divider_1 (.D(johnson[0]), .CLK(fclk_leaf[0]), .RN(fclk_rst_n[0]), .Q(johnson[1]), .QN());
+    DFFR_X1 u_divider_2 (.D(johnson[1]), .CLK(fclk_leaf[0]), .RN(fclk_rst_n[0]), .Q(johnson[2]), .QN());
+    DFFR_X1 u_divider_3 (.D(johnson[2]), .CLK(fclk_leaf[0]), .RN(fclk_rst_n[0]), .Q(johnson[3]), .QN(johnson_n));
+
+    // The load state 1111 is decoded from the first and last stages' Q, one MUX2_X1 deep, because QN is
+    // slower than Q and a decode from a QN missed setup at the slow corner.
+    wire load;
+
+    MUX2_X1 u_load_decode (.A0(johnson[3]), .A1(johnson[0]), .S(johnson[3]), .Y(load));
+
+    // word clock tree on the last stage: 1 and 2 inverters
     wire [1:0] wclk_leaf;
 
-    clock_tree #(.LEAVES(2)) u_wclk_tree (.clock(johnson[0]), .leaf(wclk_leaf));
+    clock_tree #(.LEAVES(2)) u_wclk_tree (.clock(johnson[3]), .leaf(wclk_leaf));
 
     // PRBS-7 word: bit 0 is sent first, the last seven bits are the state
     reg [7:0] word;
@@ -119,27 +153,28 @@ module central_block (
     wire [1:0] load_branch;
     wire [7:0] select;
 
-    DFFR_X1 u_load_root (.D(load), .CLK(fclk_leaf[1]), .RN(fclk_rst_n[0]), .Q(load_root), .QN());
+    DFFR_X1 u_load_root (.D(load), .CLK(fclk_leaf[2]), .RN(fclk_rst_n[0]), .Q(load_root), .QN());
     generate
         for (i = 0; i < 2; i = i + 1) begin : g_load_branch
-            DFFR_X1 u_dff (.D(load_root), .CLK(fclk_leaf[1]), .RN(fclk_rst_n[0]), .Q(load_branch[i]), .QN());
+            DFFR_X1 u_dff (.D(load_root), .CLK(fclk_leaf[3]), .RN(fclk_rst_n[0]), .Q(load_branch[i]), .QN());
         end
     endgenerate
 
-    // lane, stage 0 drives DATA; select k and stage k share leaf 2 + k / 2
+    // Lane: stage 0 drives DATA, and select k and stage k share leaf 4 + k / 2. Stage 7 holds its own bit
+    // between loads, because what it shifts in never reaches DATA before the next load.
     wire [7:0] lane;
     wire [7:0] leaf;
 
     generate
         for (i = 0; i < 8; i = i + 1) begin : g_lane
-            DFFR_X1 u_select (.D(load_branch[i / 4]), .CLK(fclk_leaf[2 + i / 2]), .RN(fclk_rst_n[2 + i / 4]),
+            DFFR_X1 u_select (.D(load_branch[i / 4]), .CLK(fclk_leaf[4 + i / 2]), .RN(fclk_rst_n[2 + i / 4]),
                               .Q(select[i]), .QN());
-            MUX2_X1 u_leaf (.A0(lane[(i + 1) % 8]), .A1(word[i]), .S(select[i]), .Y(leaf[i]));
-            DFFR_X1 u_stage (.D(leaf[i]), .CLK(fclk_leaf[2 + i / 2]), .RN(fclk_rst_n[2 + i / 4]), .Q(lane[i]), .QN());
+            MUX2_X1 u_leaf (.A0(lane[i == 7 ? 7 : i + 1]), .A1(word[i]), .S(select[i]), .Y(leaf[i]));
+            DFFR_X1 u_stage (.D(leaf[i]), .CLK(fclk_leaf[4 + i / 2]), .RN(fclk_rst_n[2 + i / 4]), .Q(lane[i]), .QN());
         end
     endgenerate
 
-    assign DATA = lane[0];
+    assign data_out = lane[0];
 
 endmodule
 
@@ -159,4 +194,15 @@ module clock_tree #(
             INV_X1 u_inv (.A(root), .Y(leaf[i]));
         end
     endgenerate
+endmodule
+
+// a pair of INV_X1 between a port and the logic
+module port_buffer (
+    input  wire in,
+    output wire out
+);
+    wire middle;
+
+    INV_X1 u_first (.A(in), .Y(middle));
+    INV_X1 u_second (.A(middle), .Y(out));
 endmodule

@@ -81,65 +81,116 @@ def test_unequal_lengths_fail():
 
 # testbench output
 
-def output(data_edges, so_edges, extra=(), end=True):
-    lines = [f"data {e} {e % 2}" for e in range(1, data_edges + 1)]
-    lines += [f"so {e} 0" for e in range(1, so_edges + 1)]
+def summary(wrong=0, extra=(), verdict="BENCH PASS"):
+    lines = []
+    for reset in (1, 2):
+        first = ", first after edge 12" if wrong else ""
+        lines.append(f"DATA, reset {reset}: 6421 FCLK edges judged, {wrong} differ{first} ")
+        lines.append(f"SO, reset {reset}: 256 CLK edges judged, 0 differ ")
     lines += list(extra)
-    return "\n".join(lines + (["end"] if end else [])) + "\n"
+    if verdict:
+        lines.append(verdict)
+    return "\n".join(lines) + "\nbenches/central_block_tb.sv:167: $finish called at 10280000 (1ps)\n"
 
 
 def test_output_is_read_whole():
-    data, so = gatelevel.parse(output(16, 4), 16, 4)
-    assert data == [e % 2 for e in range(1, 17)]
-    assert so == [0] * 4
+    counts, verdict = gatelevel.parse(summary())
+    assert counts[("DATA", 1)] == (6421, 0)
+    assert counts[("SO", 2)] == (256, 0)
+    assert verdict == "BENCH PASS"
+    counts, verdict = gatelevel.parse(summary(wrong=5, verdict="BENCH FAIL"))
+    assert counts[("DATA", 2)] == (6421, 5)
+    assert verdict == "BENCH FAIL"
 
 
 @pytest.mark.parametrize("text, message", [
-    (output(16, 4, end=False), "end"),
-    (output(16, 4, extra=["data 3 1"]), "twice"),
-    (output(16, 4, extra=["so 5 zero"]), "not understood"),
-    (output(15, 4), "missing"),
-    (output(16, 3), "missing"),
-    ("", "end"),
+    (summary(verdict=None), "no verdict"),
+    (summary(extra=["SO, reset 2: 256 CLK edges judged, 0 differ"]), "twice"),
+    (summary(extra=["DATA, reset 1: many FCLK edges judged"]), "not understood"),
+    (summary().replace("SO, reset 1", "SO, reset 3"), "not understood"),
+    ("\n".join(line for line in summary().splitlines() if not line.startswith("SO, reset 1")), "no summary"),
+    (summary() + "DATA, reset 1: 1 FCLK edges judged, 0 differ\n", "after the verdict"),
+    ("", "no summary"),
 ])
 def test_garbled_or_short_output_fails(text, message):
     with pytest.raises(GateLevelError, match=message):
-        gatelevel.parse(text, 16, 4)
+        gatelevel.parse(text)
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(GateLevelError):
-        gatelevel.simulate(tmp_path / "none.v", ROOT / "views" / "verilog", 4, 70, tmp_path)
+    with pytest.raises(GateLevelError, match="missing"):
+        gatelevel.simulate(tmp_path / "none.v", ROOT / "views" / "verilog", tmp_path, root=ROOT)
 
 
-# the routed netlist
+def test_missing_cell_models_fail(tmp_path):
+    with pytest.raises(GateLevelError, match="no cell models"):
+        gatelevel.simulate(ROOT / "rtl" / "central_block.v", tmp_path, tmp_path, root=ROOT)
+
+
+# the model's streams for the bench
+
+def test_committed_streams_equal_the_model():
+    for name, (what, bits) in block_model.streams().items():
+        assert (ROOT / "benches" / "central_block" / name).read_text() == block_model.stream_text(what, bits)
+
+
+def test_si_starts_with_ones_around_the_first_shift():
+    si = block_model.si_stream(block_model.CLK_EDGES)
+    assert si[: block_model.FIRST_SHIFT_EDGE + 1] == [1] * (block_model.FIRST_SHIFT_EDGE + 1)
+    assert 0.4 < sum(si) / len(si) < 0.6
+
+
+def test_data_stream_covers_a_reset_phase():
+    # a phase is CLK_EDGES periods of 20 ns at FCLK's 0.8 ns, and a few edges before the first CLK edge
+    assert block_model.FCLK_SAMPLES >= block_model.CLK_EDGES * 20 / 0.8 + 50
+
+
+# the bench on the RTL and on the routed netlist
+
+def run_bench(netlist, work, specify=True):
+    counts, verdict = gatelevel.parse(gatelevel.simulate(netlist, ROOT / "views" / "verilog", work,
+                                                         specify=specify, root=ROOT))
+    return counts, verdict
+
 
 @pytest.fixture(scope="module")
 def routed(tmp_path_factory):
     if not ROUTED.exists():
         pytest.fail(f"{ROUTED} is not built (make blocks)")
-    work = tmp_path_factory.mktemp("gatelevel")
-    return gatelevel.simulate(ROUTED, ROOT / "views" / "verilog", 256, 256, work)
+    return run_bench(ROUTED, tmp_path_factory.mktemp("gatelevel"))
 
 
 def test_routed_block_equals_the_model(routed):
-    si, data, so = routed
-    data_wrong, so_wrong = gatelevel.compare(si, data, so)
-    assert data_wrong == []
-    assert so_wrong == []
-    assert len(data) - (block_model.FIRST_LOAD_EDGE - 1) >= 254 * 8
-    assert len(so) - (block_model.FIRST_SHIFT_EDGE + block_model.CHAIN_STAGES - 2) >= 128
-    assert 0 < sum(so) < len(so)
+    counts, verdict = routed
+    assert verdict == "BENCH PASS"
+    for (output, reset), (judged, wrong) in counts.items():
+        assert wrong == 0
+        assert judged >= (6400 if output == "DATA" else 256)
 
 
-def test_one_bit_changed_in_the_expectation_fails(routed):
-    si, data, so = routed
-    expected = block_model.data_stream(len(data))
-    expected[1000] ^= 1
-    assert block_model.mismatches(data, expected) == [1000]
-    changed_si = list(si)
-    changed_si[100] ^= 1
-    assert len(gatelevel.compare(changed_si, data, so)[1]) == 1
+def test_rtl_passes_and_a_changed_expectation_fails(tmp_path):
+    counts, verdict = run_bench(ROOT / "rtl" / "central_block.v", tmp_path, specify=False)
+    assert verdict == "BENCH PASS"
+
+    # the same bench on a copy of the streams with one DATA bit and one SO bit inverted
+    copy = tmp_path / "copy"
+    (copy / "benches" / "central_block").mkdir(parents=True)
+    (copy / "benches" / "central_block_tb.sv").write_text((ROOT / "benches" / "central_block_tb.sv").read_text())
+    for name, (what, bits) in block_model.streams().items():
+        bits = list(bits)
+        if name == "data.mem":
+            bits[1000] ^= 1
+        if name == "so.mem":
+            bits[100] ^= 1
+        (copy / "benches" / "central_block" / name).write_text(block_model.stream_text(what, bits))
+    output = gatelevel.simulate(ROOT / "rtl" / "central_block.v", ROOT / "views" / "verilog", tmp_path,
+                                specify=False, root=copy)
+    counts, verdict = gatelevel.parse(output)
+    assert verdict == "BENCH FAIL"
+    assert counts[("DATA", 1)][1] == 1 and counts[("DATA", 2)][1] == 1
+    assert counts[("SO", 1)][1] == 1 and counts[("SO", 2)][1] == 1
+    assert "first after edge 1001" in output
+    assert "first after edge 101" in output
 
 
 # the flow's area report against the LEF sizes

@@ -1,0 +1,175 @@
+// Central block testbench for Verilator and Icarus: DATA and SO against the model's streams
+`timescale 1ns / 1ps
+module central_block_tb;
+    localparam int CLK_EDGES = 256;
+    localparam int FCLK_SAMPLES = 6500;
+    localparam real CLK_HALF = 10.0;
+    localparam real SETTLE_NS = 2.0;
+    localparam real WATCHDOG_NS = 12000.0;
+
+    logic FCLK = 1'b0;
+    logic CLK = 1'b0;
+    logic RST_N = 1'b1;
+    logic SI = 1'b1;
+    wire SO;
+    wire DATA;
+
+    central_block dut (.FCLK(FCLK), .CLK(CLK), .RST_N(RST_N), .SI(SI), .SO(SO), .DATA(DATA));
+
+    // expected streams, one bit a line; 2 marks an entry that the file did not fill
+    logic [1:0] si_bits [0:CLK_EDGES - 1];
+    logic [1:0] so_bits [0:CLK_EDGES - 1];
+    logic [1:0] data_bits [0:FCLK_SAMPLES - 1];
+
+    real fclk_half = 0.4;
+    bit short_reset = 1'b0;
+    bit reset_seen = 1'b0;
+    realtime reset_fell_at = 0.0;
+    int fclk_edge = 0;
+    int clk_edge = 0;
+    int phase = 0;
+    int data_judged [0:1] = '{0, 0};
+    int data_wrong [0:1] = '{0, 0};
+    int data_first [0:1] = '{0, 0};
+    int so_judged [0:1] = '{0, 0};
+    int so_wrong [0:1] = '{0, 0};
+    int so_first [0:1] = '{0, 0};
+    int file_errors = 0;
+
+    // An output is judged once reset has acted: from the release on, and while RST_N is low only after
+    // SETTLE_NS, because with cell delays the reset takes four flops and two buffers to reach DATA.
+    function automatic bit judged();
+        if (!reset_seen)
+            return 1'b0;
+        if (!RST_N)
+            return $realtime - reset_fell_at >= SETTLE_NS;
+        return 1'b1;
+    endfunction
+
+    always @(negedge RST_N) begin
+        reset_seen = 1'b1;
+        reset_fell_at = $realtime;
+        fclk_edge = 0;
+        clk_edge = 0;
+    end
+
+    // FCLK: DATA is read just before each rising edge, so it holds the value after the previous edge
+    initial begin
+        real period;
+        if ($value$plusargs("period_ns=%f", period))
+            fclk_half = period / 2.0;
+        forever begin
+            #(fclk_half);
+            if (judged()) begin
+                logic expected;
+                if (fclk_edge >= FCLK_SAMPLES) begin
+                    $display("BENCH FAIL: more FCLK edges than the expected DATA stream holds");
+                    $finish;
+                end
+                expected = fclk_edge == 0 ? 1'b0 : data_bits[fclk_edge - 1][0];
+                data_judged[phase]++;
+                if (DATA !== expected) begin
+                    if (data_wrong[phase] == 0)
+                        data_first[phase] = fclk_edge;
+                    data_wrong[phase]++;
+                end
+            end
+            FCLK = 1'b1;
+            if (RST_N && reset_seen)
+                fclk_edge++;
+            #(fclk_half);
+            FCLK = 1'b0;
+        end
+    end
+
+    // CLK: SO is read before each rising edge, and SI changes on the falling edge
+    initial begin
+        #(3 * CLK_HALF);
+        forever begin
+            if (judged()) begin
+                logic expected;
+                expected = clk_edge == 0 ? 1'b0 : so_bits[clk_edge - 1][0];
+                so_judged[phase]++;
+                if (SO !== expected) begin
+                    if (so_wrong[phase] == 0)
+                        so_first[phase] = clk_edge;
+                    so_wrong[phase]++;
+                end
+            end
+            CLK = 1'b1;
+            if (RST_N && reset_seen)
+                clk_edge++;
+            #(CLK_HALF);
+            CLK = 1'b0;
+            SI = clk_edge < CLK_EDGES ? si_bits[clk_edge][0] : 1'b1;
+            #(CLK_HALF);
+        end
+    end
+
+    initial begin
+        #(WATCHDOG_NS);
+        $display("BENCH FAIL: watchdog at %0.0f ns", WATCHDOG_NS);
+        $finish;
+    end
+
+    initial begin
+        short_reset = $test$plusargs("short_reset");
+        for (int k = 0; k < CLK_EDGES; k++) begin
+            si_bits[k] = 2'd2;
+            so_bits[k] = 2'd2;
+        end
+        for (int k = 0; k < FCLK_SAMPLES; k++)
+            data_bits[k] = 2'd2;
+        $readmemb("benches/central_block/si.mem", si_bits);
+        $readmemb("benches/central_block/so.mem", so_bits);
+        $readmemb("benches/central_block/data.mem", data_bits);
+        for (int k = 0; k < CLK_EDGES; k++)
+            if (si_bits[k] > 1 || so_bits[k] > 1)
+                file_errors++;
+        for (int k = 0; k < FCLK_SAMPLES; k++)
+            if (data_bits[k] > 1)
+                file_errors++;
+        if (file_errors) begin
+            $display("BENCH FAIL: %0d entries missing from the expected streams", file_errors);
+            $finish;
+        end
+
+        // first reset, released in a low phase of CLK
+        #1 RST_N = 1'b0;
+        #19 RST_N = 1'b1;
+        wait (clk_edge == CLK_EDGES);
+        @(negedge CLK);
+
+        // Second reset: a long one across CLK and FCLK edges, or a pulse between two FCLK edges that no
+        // CLK edge sees, so that a flop which misses its reset still holds its value at the release.
+        phase = 1;
+        if (short_reset) begin
+            @(posedge FCLK);
+            #0.1 RST_N = 1'b0;
+            #0.5 RST_N = 1'b1;
+        end else begin
+            RST_N = 1'b0;
+            #25 RST_N = 1'b1;
+        end
+        wait (clk_edge == CLK_EDGES);
+        @(negedge CLK);
+
+        for (int p = 0; p < 2; p++) begin
+            if (data_wrong[p])
+                $display("DATA, reset %0d: %0d FCLK edges judged, %0d differ, first after edge %0d",
+                         p + 1, data_judged[p], data_wrong[p], data_first[p]);
+            else
+                $display("DATA, reset %0d: %0d FCLK edges judged, 0 differ", p + 1, data_judged[p]);
+            if (so_wrong[p])
+                $display("SO, reset %0d: %0d CLK edges judged, %0d differ, first after edge %0d",
+                         p + 1, so_judged[p], so_wrong[p], so_first[p]);
+            else
+                $display("SO, reset %0d: %0d CLK edges judged, 0 differ", p + 1, so_judged[p]);
+        end
+        if (data_wrong[0] || data_wrong[1] || so_wrong[0] || so_wrong[1])
+            $display("BENCH FAIL");
+        else
+            $display("BENCH PASS");
+        $finish;
+    end
+endmodule

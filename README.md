@@ -4,7 +4,7 @@ OpticBurstTestchip is a shuttle die on IHP SG13G2 that generates 1.25 Gb/s G-PON
 
 The library so far holds the five central cells: INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP, with Liberty at the three corners of the kit's own Liberty (`views/lib/obt_CORNER.lib`) from our characteriser `obt.charlib`, and Verilog models with `specify` blocks (`views/verilog/CELL.v`). The row template is described in `doc/template.md`, the way a cell is drawn in `doc/drawing.md`, the characteriser in `doc/characterisation.md`, the bit-rate path cells and their figures beside the kit's in `doc/central_cells.md`, every cell beside its nearest kit cell in `doc/library_vs_kit.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
 
-The central cells are placed and routed in the central block (`rtl/central_block.v`, `doc/central_block.md`): a 64-stage shift chain, a PRBS-7 word source on a divided word clock and one common-load serialiser lane, synthesised by Yosys, placed and routed by OpenROAD on our platform `flow/platform/` and run in Icarus against its cycle model.
+The central cells are placed and routed in the central block (`rtl/central_block.v`, `doc/central_block.md`): a 64-stage shift chain, a PRBS-7 word source on a divided word clock and one common-load serialiser lane, synthesised by Yosys and placed and routed by OpenROAD on our platform `flow/platform/`. Its testbench (`benches/central_block_tb.sv`) compares DATA and SO with streams that the cycle model writes, in Verilator and in Icarus, and the block is signed off as a block design on our library (`signoff/central_block.toml`, `designs/central_block.json`, `flow/central_block.sdc`).
 
 ## Set-up
 
@@ -12,10 +12,10 @@ Both commands work on a fresh machine; each installs the project's Python enviro
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the rule table, every cell's GDS and LEF, runs our template check, extracts and characterises the cells (`make lib`), builds the central block (`make blocks`) and then runs `signoff run signoff/obt.toml` |
+| `make signoff` | builds the rule table, every cell's GDS and LEF, runs our template check, extracts and characterises the cells (`make lib`), builds the central block (`make blocks`) and then runs `signoff run signoff/obt.toml` and `signoff run signoff/central_block.toml` |
 | `make test` | places and routes the central block if it is not built, then runs the project's tests |
 
-CI runs `bash .ci/run`, which installs what is missing, runs `make blocks`, `make test`, `make lib` and `make check`, prints the wall time of each step (and of synthesis and of place and route) and the open items of `signoff/pending`.
+CI runs `bash .ci/run`, which installs what is missing, runs `make blocks`, `make test`, `make lib`, `make check` and `make check-block`, prints the wall time and core-seconds (user plus system time) of each step, the wall time of synthesis and of place and route, and the open items of `signoff/pending`.
 
 ## Tools
 
@@ -27,7 +27,8 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make blocks`, `mak
 | ngspice with the kit's models (`PDK=ihp-sg13g2`) | our characteriser and benches, one thread a run |
 | Yosys | synthesis of the central block onto our cells; reads the generated Verilog in the tests |
 | OpenROAD, with the kit's technology LEF and the IHP layer map of OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) where they lie | place and route; the map also serves KLayout's DEF reader |
-| Icarus Verilog | the routed netlist against the model; reads the generated Verilog in the tests |
+| Icarus Verilog | the testbench on the routed netlist with `specify` delays; reads the generated Verilog in the tests |
+| Verilator | run by `signoff` for the block's testbench, gate simulation and mutants |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rule files, layer names, device models |
 
 ## Targets
@@ -39,11 +40,13 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make blocks`, `mak
 | `make views` | makes `lib`, then copies the rule table, LEF, Liberty and Verilog from `build/` over the committed ones |
 | `make compare` | `doc/library_vs_kit.md` from the committed Liberty and the kit's |
 | `make check` | `signoff run signoff/obt.toml` alone, on what is built already |
+| `make check-block` | `signoff run signoff/central_block.toml` alone, on what is built already |
 | `make bench` | DFFR_X1 and MUX2_X1 beside sg13g2_dfrbp_1 and sg13g2_mux2_1 in ngspice at the slow and typical corners, `build/benches/central_cells.md` |
 | `make blocks` | `build/block/central_block.{synth.v,odb,def,v,gds}` and `central_block.cells.txt` (cells by master, area and utilisation) |
-| `make gatelevel` | the routed netlist in Icarus against `obt.block_model`, DATA over 256 words and SO over 256 CLK edges |
+| `make streams` | `benches/central_block/*.mem`, the model's SI, SO and DATA streams that the testbench reads (committed) |
+| `make gatelevel` | the testbench on the routed netlist in Icarus with the cells' `specify` delays, two reset phases of 256 CLK edges |
 
-Nothing under `build/` is committed. Generated files that are committed (the rule table, LEF, Liberty, Verilog and `doc/library_vs_kit.md`) name their generator on their first line, and `signoff run` holds the first four equal to a fresh build.
+Nothing under `build/` is committed. Generated files that are committed (the rule table, LEF, Liberty, Verilog, the testbench's streams and `doc/library_vs_kit.md`) name their generator on their first line. `signoff run` holds the first four equal to a fresh build, and `tests/test_block.py` the streams. `runs/signoff.csv` holds the central block's main figures, which its sign-off's `record` check holds each run to within 2%; after a change that moves them, `signoff run signoff/central_block.toml --record` writes it again.
 
 ## Open items
 

@@ -1,21 +1,30 @@
 # Central block
 
-The central block is the first block placed and routed from our cells. It uses the five central cells only (INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP), and it holds a small copy of each kind of logic that the die needs: a 64-stage shift chain on CLK, a divide-by-eight word clock, a PRBS-7 word source on that clock, and one serialiser lane of the common-load design on FCLK. The RTL is `rtl/central_block.v`, and `make blocks` builds it into `build/block/`.
+The central block is the first block placed and routed from our cells. It uses the five central cells only (INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP), and it holds a small copy of each kind of logic that the die needs: a 64-stage shift chain on CLK, a divide-by-eight word clock, a PRBS-7 word source on that clock, and one serialiser lane of the common-load design on FCLK. The RTL is `rtl/central_block.v`, `make blocks` builds it into `build/block/`, and it is signed off as a block design by `signoff run signoff/central_block.toml`.
 
 | port | direction | function |
 |---|---|---|
 | FCLK | in | bit clock, 800 ps |
 | CLK | in | shift-chain clock, 20 ns |
-| RST_N | in | asynchronous reset, low active, released through a two-stage synchroniser in each clock domain |
+| RST_N | in | asynchronous reset, low active, released through a synchroniser and release flops in each clock domain |
 | SI | in | shift-chain input, sampled on the rising edge of CLK |
 | SO | out | shift-chain output, SI delayed by 64 CLK edges |
 | DATA | out | serial PRBS-7 stream, one bit an FCLK period, bit 0 of each word first |
 
 ## Operation
 
-Each clock domain has its own two-stage reset synchroniser. Its first flop takes RST_N on D as well as on RN, so no constant is needed. On CLK the second flop releases all 64 chain flops, which a 20 ns period allows. On FCLK the second stage is four equal flops, each releasing at most eight others, because a single DFFR_X1 driving all 31 RN pins is too slow for one bit period (see Not checked here). The flops of each domain leave reset just after the second edge of their clock after RST_N rises.
+Every data port passes through a pair of INV_X1, so no port meets logic directly. The clock ports enter their own INV_X1 trees.
 
-On FCLK, a four-flop Johnson counter divides by eight. Its first stage is the word clock, and the state in which only the first stage is set gives a load pulse one bit period long every eight periods. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, three edges after the pulse. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 takes stage 0, because the next load overwrites it anyway and the RTL has no constants.
+Each clock domain leaves reset in three steps. A two-stage synchroniser takes RST_N (its first flop on D as well as RN, so no constant is needed), and its second stage feeds release flops whose D and RN both take the synchronised reset. Each release flop clears at most eight flops, so no reset net has more than eight loads:
+
+| domain | synchroniser | release flops | each releases |
+|---|---|---|---|
+| CLK | 2 flops | 8, fed through two levels of INV_X1 pairs because they are 16 pins | 8 chain stages |
+| FCLK | 2 flops | 4, fed directly (8 pins) | the divider and load tree (7), the word register (8), selects and stages 0 to 3 (8), selects and stages 4 to 7 (8) |
+
+RST_N itself reaches only the six pins of the two synchronisers. A domain leaves reset just after the third edge of its clock after RST_N rises.
+
+On FCLK, a four-flop Johnson counter divides by eight. It fills with ones from the release, and its last stage is the word clock. The state 1111 is decoded by one MUX2_X1 from the first and last stages' Q (an AND with the first stage on S and A0), which gives a load pulse one bit period long every eight periods and has the depth of the lane's select path. A decode from one stage's Q and the next one's QN missed setup by 28 ps at the slow corner, because our QN is slower than Q. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, four edges after the word clock registered the word. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 holds its own bit, because what it would shift in never reaches DATA before the next load.
 
 The word source is an 8-bit register on the word clock. It holds the last eight bits of the sequence b[n] = b[n−1] ⊕ b[n−7] (x^7 + x^6 + 1), and its newest seven bits are the state from which the next word is computed. The register resets to zero. An all-zero state is treated as if its newest bit were set, so the first word after reset is the eight bits that follow the state 0000001, and a disturbed register can never stay at zero.
 
@@ -23,61 +32,88 @@ Counted from the first FCLK edge after RST_N rises:
 
 | edge | event |
 |---|---|
-| 1, 2 | the synchroniser takes RST_N high; the FCLK domain leaves reset after edge 2 |
-| 3 | the counter enters its load state, the word clock rises and the first word is registered |
-| 4, 5, 6 | the load pulse passes the root, branch and select flops |
-| 7 | every leaf loads; DATA carries bit 0 of word 1 until edge 8 |
-| 7 + 8k | word k + 1 is loaded, four bit periods after the word clock registered it |
+| 1, 2 | the synchroniser takes RST_N high |
+| 3 | the release flops rise; the FCLK domain leaves reset |
+| 4 to 7 | the divider fills with ones; on edge 7 the word clock rises and the first word is registered |
+| 8, 9, 10 | the load pulse passes the root, branch and select flops |
+| 11 | every leaf loads; DATA carries bit 0 of word 1 until edge 12 |
+| 11 + 8k | word k + 1 is loaded, four bit periods after the word clock registered it |
 
-The word source therefore has four bit periods from its clock edge to the load edge, and four more before it changes again. The shift chain takes SI on every CLK edge from edge 3, and SO gives it back 63 edges later.
+The word source therefore has four bit periods from its clock edge to the load edge, and four more before it changes again. The shift chain leaves reset after CLK edge 3, takes SI on every CLK edge from edge 4, and SO gives it back 63 edges later.
 
 ## Clock trees
 
-The central cells have no buffer, so the flow builds no clock tree. The trees are INV_X1 written into the RTL, with an even number of inversions from each clock pin to its flops.
+The central cells have no buffer, so the flow builds no clock tree. The trees are INV_X1 written into the RTL, with an even number of inversions from each clock pin to its flops, and no inverter drives more than eight pins.
 
 | clock | levels (inverters a level) | flops a leaf |
 |---|---|---|
-| CLK | 1, 2, 4, 11 | 6 (the synchroniser shares the first leaf with chain stages 0 to 3) |
-| FCLK | 1, 6 | 6 on the synchroniser, its first release flop and the counter, 4 on the load root, branches and second release flop, 4 or 5 on each pair of lane stages with their selects (the last two release flops sit on leaves 3 and 5) |
+| CLK | 1, 2, 4, 13 | 5 or 6, in chain order, each release flop ahead of its eight stages |
+| FCLK | 1, 8 | 4 on the divider, the synchroniser with two release flops, the other two release flops with the load root, 2 on the load branches, and 4 on each pair of lane stages with their selects |
 | word clock | 1, 2 | 4 |
 
-Each select flop shares a leaf with its own lane stage, and neighbouring stages share a leaf in pairs, so the skew on the lane's shift path is small.
+With six or seven flops a leaf, the CLK leaves reached 152 ps of clock slew at the typical corner against the sign-off limit of 150 ps, which set the 13 leaves. Each select flop shares a leaf with its own lane stage, and neighbouring stages share a leaf in pairs, so the skew on the lane's shift path is small.
 
 ## Synthesis
 
-Yosys (`flow/synth.tcl`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The load tree, the select flops and the lane are instantiated in the RTL, because Yosys would otherwise merge the equal flops of the tree into one. The build stops if any cell is left unmapped or the netlist holds a constant. `tests/test_synthesis.py` runs the same script on small cases: every gate kind mapped and simulated against its RTL, and a constant output, a latch and a flop with no reset, which must each stop it.
+Yosys (`flow/synth.tcl`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The release flops, the divider, the load tree, the select flops and the lane are instantiated in the RTL, because Yosys would otherwise merge equal flops or put an inverter into the decode. The build stops if any cell is left unmapped or the netlist holds a constant. `tests/test_synthesis.py` runs the same script on small cases: every gate kind mapped and simulated against its RTL, and a constant output, a latch and a flop with no reset, which must each stop it.
 
 ## Place and route
 
-OpenROAD runs `flow/block.tcl` on the project platform `flow/platform/`, which reads the kit's technology LEF where it lies and our LEF and Liberty from `views/`. The core is square, on the 0.48 um site and 5.04 um row grid, sized for 70% of its area in cells. The tracks of Metal1 to Metal5 lie at x = 0.24 + 0.48k and y = 0.21 + 0.42k, as in the row template. TAP ends every row and fills every gap. The cells' Metal1 rails are joined by Metal4 straps, which are the block's VDD and VSS pins. Signals route on Metal2 to Metal5. No port buffering, resizing or clock tree synthesis is run. `flow/merge_gds.py` writes the GDS from the DEF with KLayout, with every cell taken from `build/gds`.
+OpenROAD runs `flow/block.tcl` on the project platform `flow/platform/`, which reads the kit's technology LEF where it lies and our LEF and Liberty from `views/`. The core is square, on the 0.48 um site and 5.04 um row grid, sized for 70% of its area in cells. The tracks of Metal1 to Metal5 lie at x = 0.24 + 0.48k and y = 0.21 + 0.42k, as in the row template. TAP ends every row and fills every gap, and `global_connect` runs again after the fillers are placed, so their supply pins are on VDD and VSS. The cells' Metal1 rails are joined by Metal4 straps, which are the block's VDD and VSS pins. Signals route on Metal2 to Metal5. No port buffering, resizing or clock tree synthesis is run, and placement is driven by wire length only. `flow/merge_gds.py` writes the GDS from the DEF with KLayout, with every cell taken from `build/gds`.
+
+Sign-off takes our site, tracks, pitches and units as given, so `tests/test_platform.py` checks them against the row template, the technology LEF and the kit's Liberty of each corner (`obt/platform_check.py`).
+
+## Testbench
+
+`benches/central_block_tb.sv` is one testbench for Verilator and Icarus. It drives FCLK at 0.8 ns (or the `+period_ns` that sign-off passes) and CLK at 20 ns, and compares DATA and SO with the model's streams, which it reads from `benches/central_block/`. `python -m obt.block_model` (`make streams`) writes those files from the cycle model `obt.block_model`, and a test holds the committed files equal to a fresh write:
+
+| file | contents |
+|---|---|
+| `si.mem` | SI at CLK edges 1 to 256: eight ones, then a fixed pseudo-random sequence (seed 7) |
+| `so.mem` | SO after each of those edges |
+| `data.mem` | DATA after FCLK edges 1 to 6,500 |
+
+Each output is read just before the rising edge of its clock, so it holds the value after the previous edge, and every edge is judged, DATA before the first load included. The run holds two reset phases of 256 CLK edges, and the second reset comes while every register holds data, so a register that misses its reset changes the outputs. In the run `+test=workload` the second reset is 25 ns long across CLK and FCLK edges. In the run `+short_reset` it is a 0.5 ns pulse between two FCLK edges that no CLK edge sees, which a flop of the first synchroniser stage that missed its reset would carry through. The ones at the start of SI make a release one CLK edge early or late change SO. The bench has a watchdog at 12 us, writes no file and ends with BENCH PASS or BENCH FAIL.
+
+`python -m obt.gatelevel NETLIST` (also `make gatelevel` and `tests/test_block.py`) runs the same testbench in Icarus on a netlist with the cells of `views/verilog` and their `specify` delays. It runs the workload only, because with cell delays the reset takes four flops and two inverter pairs to reach DATA, longer than the short pulse leaves before the next edge.
+
+## Sign-off
+
+`signoff/central_block.toml` includes the locked `signoff/central_block.limits.toml` (clocks, uncertainty, port budgets, RST_N as an asynchronous reset, 200 planned cells) and sets our variant platform: the kit's technology LEF with our LEF, our cell GDS for DRC and our schematics for LVS, and our Liberty at each corner. `designs/central_block.json` names the RTL, the testbench and its data, and the constraints `flow/central_block.sdc`. The RTL instantiates our cells, so the configuration names their Verilog models for simulation.
+
+The constraints follow the limits: FCLK 0.8 ns and CLK 20 ns with their uncertainty, 5% derates early and late, INV_X1 as the driver of every input and 10 fF on every output, and port delays counted from the mean clock arrival. The exceptions, each with its reason in the file:
+
+| exception | reason |
+|---|---|
+| WCLK, FCLK divided by eight on the divider's last stage | the word register's clock |
+| `set_max_delay` 5 ns and `set_false_path -hold` from RST_N | asynchronous, released by a synchroniser in each domain |
+| multicycle 4 (setup) and 3 (hold) from WCLK to FCLK | four FCLK periods from the word clock edge to the lane's load |
+| no removal check from the word register's release flop to WCLK | the divider is held in reset until the same edge, so the word clock first rises four periods after the release |
+
+The word clock has its own limits entry in the configuration (6.4 ns, with FCLK's uncertainty), because the locked entries name FCLK and CLK only. Sign-off notes that it does not prove the multicycle and the removal exception. The multicycle holds by the edge table above. The removal exception holds because the word register and the divider leave reset on the same FCLK edge.
+
+Two planted faults of the specification patch the RTL, and the block's `faults` check must see the bench fail on each: `lfsr_tap_moved` (feedback from the second-newest bit, x^7 + x^5 + 1) and `staggered_select` (the selects fed as a one-hot ring). The library's configuration runs the same two patches through a new place and route and the Icarus run of `obt.gatelevel`.
 
 ## Results
 
-From the CI run (`bash .ci/run`) on a clean clone of main at 66845ab, whose `make blocks` took 1 s for synthesis and 15 s for place and route:
+From `signoff run signoff/central_block.toml --record` on the working tree of this change, before its commit (1 min 49 s wall, 341 core-seconds), after `make blocks` (synthesis 1 s, place and route 11 s):
 
 | item | value |
 |---|---|
-| cells | 102 DFFR_X1, 37 INV_X1, 15 MUX2_X1, 8 XOR2_X1, and 1,285 TAP |
-| die | 109.44 × 110.88 um |
-| core | 10,063.87 um² |
-| cells other than TAP | 6,955.20 um², 69.1% of the core |
-| sign-off `routed` | uses every central cell as now drawn; LVS 3,190 devices match; KLayout DRC no violation |
-
-Of the 37 INV_X1, 28 are the clock trees and 9 come from ABC. Seven of the 15 MUX2_X1 are AND gates. Two runs of the flow on the same netlist gave the same DEF. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its one net. In the DEF of that run the eight select flops lie 8.4 to 25.0 um from their leaves, centre to centre along x plus y.
-
-## Gate-level comparison
-
-`python -m obt.gatelevel build/block/central_block.v` (also `make gatelevel` and `tests/test_block.py`) runs the routed netlist written by OpenROAD in Icarus, with the cells of `views/verilog` and their `specify` delays, and compares DATA and SO with the cycle model `obt.block_model`. FCLK runs at 800 ps and CLK at 20 ns, and SI is a fixed pseudo-random sequence (seed 7). Each output is read at the next rising edge of its clock. DATA is compared over 2,054 FCLK edges, which hold 256 words after the first load (two PRBS-7 periods are 254 words), and SO over 256 CLK edges, of which 191 carry SI. An unknown value compares unequal.
-
-The model computes the words bit-serially from the recurrence and places them by the edge table above. The tests check it against a bit-serial Fibonacci register and the period of 127, and check that one bit changed in the expectation is found.
-
-Two planted faults patch the RTL, and sign-off's `faults` check places and routes the block again and runs the comparison. In the same CI run both were caught:
-
-| fault | patch | bits of DATA that differ |
-|---|---|---|
-| staggered_select | selects fed as a one-hot ring, select 0 from the load tree and each other from its neighbour | 1,064 of 2,054 |
-| lfsr_tap_moved | feedback from the second-newest bit (x^7 + x^5 + 1) | 905 of 2,054 |
+| verdict | SIGNOFF OPEN: 27 checks pass, mutants open (pending), six not applicable |
+| cells | 111 DFFR_X1, 55 INV_X1, 15 MUX2_X1, 8 XOR2_X1, and 1,424 TAP |
+| die, core | 114.24 × 115.92 um, 11,075.10 um² |
+| cells other than TAP | 7,630.16 um², 68.9% of the core |
+| worst setup slack | slow +6 ps (FCLK synchroniser into a release flop's D), typical +290 ps, fast +455 ps |
+| worst hold slack | slow +153 ps, typical +77 ps, fast +32 ps (each between two shift-chain stages) |
+| DATA output setup | slow +63 ps, typical +251 ps, fast +357 ps |
+| clock slew | 130 ps at the typical corner (limit 150) |
+| power | 1.78 mW on the workload at the typical corner, IR drop 0.31% |
+| coverage | 100% of 23 lines and 10 branches |
+| mutants | 27 of 30 over all modules, 12 of 20 in control logic (bar 14) |
+| faults | lfsr_tap_moved and staggered_select make the bench fail |
+| routing, DRC, LVS | no violation; LVS compared 1,613 instances and 306 nets |
 
 ## Not checked here
 
-Icarus uses one delay a cell arc and no wire delay, so it cannot show a setup or hold miss. Static timing with the extracted wires is the `timing` bench, which is not built yet, and the rows `core_setup_slack`, `core_hold_slack`, `core_fclk_period` and `core_clk_period` stay pending until it is. A one-off OpenSTA run at the slow corner, with our slow Liberty, wires estimated from global routing and clocks written only for that run (not kept in the project), showed three things. With one second-stage flop on all 31 RN pins of the FCLK domain, its Q rose with a 1.27 ns transition and missed recovery by 0.61 ns, which led to the four release flops. It timed the word register into the lane in one bit period, where the design gives it four, and it timed the word register's reset removal against word clock edges that the held divider never makes. Both need the bench's written constraints. Sign-off's `routed` check does not judge antennas or metal density, and our LEF carries no antenna areas.
+The Icarus run uses one delay a cell arc and no wire delay, so it proves function, not timing, which the block's timing checks cover. Sign-off's `routed` check of the library configuration does not judge metal density, and neither configuration fills the block. The mutant check is open: eight lost resets of single shift-chain stages survive (`central_block:mutants:control`), although none can change an output, because a stage takes its reset predecessor's zero on the first CLK edge while the release flops hold its successor in reset. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its single net.

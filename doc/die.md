@@ -50,22 +50,14 @@ A freeze taken from SE instead of a holding flop does not work. SE is low on the
 
 **Test.** A gate-level run of the routed core configures the die, forces N bits wrong on the serial net, freezes, captures and shifts the count out while shifting in a new configuration. The bits that pass through each configuration stage during the shift must differ from the value in its holding flop at some point, so that a chain driving the configuration directly would be caught. The run passes when the count reads N, when freeze, the ring enables and AUX select never change during the shift, and when a second readout of the same frozen count reads N again. Until that run exists the pending row `review2:config_holding` stands for it.
 
-## Slack on the routed core
+## Timing of the routed blocks
 
-The routed `obt_core`, with parasitics extracted from its layout, must have a worst setup slack and a worst hold slack of at least zero at every corner in OpenSTA:
+Every digital level of the die is signed off as a block design by the sign-off command, which extracts the routed layout's parasitics itself and times each level at the slow, typical and fast corners: setup, hold, recovery, removal and pulse width, clock slew and skew, fanout and capacitance, port budgets and the written reason of every exception. The central block has its configuration now (`signoff/central_block.toml`, see `doc/central_block.md`). `serdes` follows as a hardened block with its inner paths timed flat, and then the chip, which places that same macro.
 
-| corner | worst setup slack | worst hold slack |
-|---|---|---|
-| typ_1p20V_25C | ≥ 0 | ≥ 0 |
-| slow_1p08V_125C | ≥ 0 | ≥ 0 |
-| fast_1p32V_m40C | ≥ 0 | ≥ 0 |
+We need this because nothing else sees a timing miss in the routed logic. Icarus runs the netlist with no wire delay, and the ngspice rows cover only one ring and the serialiser, so a hold miss at the fast corner in the shift chain or the deserialiser would otherwise pass every check.
 
-We need these rows because nothing else sees a timing miss in the routed logic. Icarus runs the netlist with no wire delay, and the ngspice rows cover only one ring and the serialiser, so a hold miss at the fast corner in the shift chain or the deserialiser would otherwise pass every check.
+The bit clock is constrained at 0.8 ns, the word clock as the bit clock divided by eight, and CLK at 20 ns. Paths between CLK and the bit-clock domain are cut only where the design makes them safe: into the first stage of the freeze synchroniser, out of the holding flops, and from the frozen count into the readout stages. Every other path is timed.
 
-The bit clock is constrained at 0.8 ns, the word clock as the bit clock divided by eight, and CLK at the rate of its pad. Paths between CLK and the bit-clock domain are cut only where the design makes them safe: into the first stage of the freeze synchroniser, out of the holding flops, and from the frozen count into the readout stages. Every other path is timed.
+The serialiser is hardened as a macro. It is placed and routed once, extracted and simulated in ngspice for the serialiser rows, and the chip places that same macro unchanged, so the serialiser on silicon is the one that was simulated.
 
-The serialiser is hardened as a macro. It is placed and routed once, extracted and simulated in ngspice for the serialiser rows, and the chip places that same macro unchanged, so the serialiser on silicon is the one that was simulated. The core's timing run reads the macro's netlist and parasitics, so paths across its boundary are timed like any other.
-
-The reader of the OpenSTA reports is our own code. It fails on a missing corner or a report it cannot parse, and its tests include a slack of −1 ps, which must fail.
-
-**Test.** The slack rows above, run on every landing once the routed core exists. Until then the pending row `review2:core_slack` stands for them.
+**Test.** The block sign-off of each level in CI. Until `serdes` and `obt_core` have theirs, the pending row `review2:core_slack` stands for them.

@@ -70,7 +70,7 @@ $(BLOCK).gds: $(BLOCK).def flow/merge_gds.py $(ENV) | cells
 
 # the model's streams that the central block's testbench reads
 streams: $(ENV)
-	$(PYTHON) -m obt.block_model --out benches/central_block
+	$(PYTHON) -m obt.block_model --out tests/cases/central_block
 
 # the routed netlist in Icarus, with the cells' specify delays, against the model's streams
 gatelevel: $(BLOCK).v $(ENV)

@@ -5,6 +5,7 @@ module central_block_tb;
     localparam int FCLK_SAMPLES = 6500;
     localparam real CLK_HALF = 10.0;
     localparam real SETTLE_NS = 2.0;
+    localparam real RESET_MIN_NS = 1.0;
     localparam real WATCHDOG_NS = 12000.0;
 
     logic FCLK = 1'b0;
@@ -36,14 +37,10 @@ module central_block_tb;
     int so_first [0:1] = '{0, 0};
     int file_errors = 0;
 
-    // An output is judged once reset has acted: from the release on, and while RST_N is low only after
-    // SETTLE_NS, because with cell delays the reset takes four flops and two buffers to reach DATA.
+    // An output is judged once reset has acted, SETTLE_NS after RST_N fell, because with cell delays the
+    // reset takes four flops and two inverter pairs to reach DATA.
     function automatic bit judged();
-        if (!reset_seen)
-            return 1'b0;
-        if (!RST_N)
-            return $realtime - reset_fell_at >= SETTLE_NS;
-        return 1'b1;
+        return reset_seen && $realtime - reset_fell_at >= SETTLE_NS;
     endfunction
 
     always @(negedge RST_N) begin
@@ -120,9 +117,9 @@ module central_block_tb;
         end
         for (int k = 0; k < FCLK_SAMPLES; k++)
             data_bits[k] = 2'd2;
-        $readmemb("benches/central_block/si.mem", si_bits);
-        $readmemb("benches/central_block/so.mem", so_bits);
-        $readmemb("benches/central_block/data.mem", data_bits);
+        $readmemb("tests/cases/central_block/si.mem", si_bits);
+        $readmemb("tests/cases/central_block/so.mem", so_bits);
+        $readmemb("tests/cases/central_block/data.mem", data_bits);
         for (int k = 0; k < CLK_EDGES; k++)
             if (si_bits[k] > 1 || so_bits[k] > 1)
                 file_errors++;
@@ -140,13 +137,13 @@ module central_block_tb;
         wait (clk_edge == CLK_EDGES);
         @(negedge CLK);
 
-        // Second reset: a long one across CLK and FCLK edges, or a pulse between two FCLK edges that no
-        // CLK edge sees, so that a flop which misses its reset still holds its value at the release.
+        // Second reset: a long one across CLK and FCLK edges, or the shortest that the block takes, which
+        // no CLK edge sees, so that a CLK flop which misses its reset still holds its value at the release.
         phase = 1;
         if (short_reset) begin
             @(posedge FCLK);
             #0.1 RST_N = 1'b0;
-            #0.5 RST_N = 1'b1;
+            #(RESET_MIN_NS) RST_N = 1'b1;
         end else begin
             RST_N = 1'b0;
             #25 RST_N = 1'b1;

@@ -360,3 +360,65 @@ The reviewer also noted that the crossings check may reject one first stage
 that feeds several release flops. The central block therefore has a
 two-stage synchroniser in each domain whose last stage feeds the release
 flops, and its crossings check passes with four reset crossings.
+
+Review of the central block's block design
+------------------------------------------
+
+The central block's changes for its block sign-off (the decode of the state
+1111 from two Q outputs, the word clock on the divider's last stage, release
+flops in each domain, port inverter pairs, the timing exceptions and the
+testbench) went to one more reviewer, who read them against the specification
+and the plan and worked its cases on the sign-off run's reports, OpenSTA and
+Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The word clock was defined on the net that also fed the decode, so
+       the multicycle from the word clock to FCLK covered the decode, a path
+       of one bit period. Timed at one period it missed setup by 50 ps at
+       the slow corner, and the signed-off slack was not true.
+     - high
+     - The multicycle names the lane stages' D only. The decode takes the
+       last counter stage from a copy flop on the load root's clock leaf,
+       so the word clock's net carries no data.
+     - The central block's slack and exceptions checks, which time the
+       decode at one period (``doc/central_block.md``, Results).
+   * - 27
+     - No minimum RST_N low time was stated or checked. The synchronisers'
+       RN pulse width is about 0.5 ns at the slow corner, the bench's short
+       reset of 0.5 ns left 9 to 34 ps, and no simulator or timing check
+       judges RN pulse widths.
+     - medium
+     - RST_N must stay low for at least 1 ns at the block's port, and the
+       bench's short reset applies exactly that.
+     - ``tests/test_block.py`` (hand calculation from our Liberty at each
+       corner); at the chip's pad, `review5:rst_n_pad_pulse`.
+   * - 28
+     - The short-reset run judged DATA at the first edge after the release,
+       before a reset with cell delays had reached it, so it ran only
+       without delays.
+     - low
+     - The bench judges outputs from 2 ns after RST_N falls, and
+       ``obt.gatelevel`` runs both runs in Icarus with the cells' delays.
+     - ``tests/test_block.py`` on the routed netlist, both runs.
+   * - 29
+     - The configuration's comment named the divider's first stage as the
+       word clock, the document called `staggered_select` a fault of the
+       specification, and the model's streams lay outside ``tests/cases``.
+     - low
+     - Corrected, and the streams moved to ``tests/cases/central_block``.
+     - ``tests/test_block.py`` holds the streams equal to the model.
+
+The reviewer found that the decode fires only in the state 1111 and puts the
+load where the plan's decode does, that the multicycle on the lane and the
+removal exception hold for every reset however short, that every flop of a
+domain is released on one edge, and that the eight surviving mutants of
+`central_block:mutants:control` cannot change an output.

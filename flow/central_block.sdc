@@ -39,8 +39,8 @@ set_false_path -hold -from [get_ports RST_N]
 
 # The word register has four FCLK periods from its word clock edge to the lane's load edge, and changes
 # again four periods after the load.
-set_multicycle_path 4 -setup -end -from [get_clocks WCLK] -to [get_clocks FCLK]
-set_multicycle_path 3 -hold -end -from [get_clocks WCLK] -to [get_clocks FCLK]
+set_multicycle_path 4 -setup -end -from [get_clocks WCLK] -to [get_pins *.u_stage/D]
+set_multicycle_path 3 -hold -end -from [get_clocks WCLK] -to [get_pins *.u_stage/D]
 
 # The divider is held in reset until the same FCLK edge that releases the word register, so the word clock
 # first rises four FCLK periods after the release, and no word clock edge falls on the release edge.

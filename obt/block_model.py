@@ -99,7 +99,7 @@ def mismatches(observed, expected):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m obt.block_model")
-    parser.add_argument("--out", default="benches/central_block")
+    parser.add_argument("--out", default="tests/cases/central_block")
     args = parser.parse_args(argv)
     write_streams(args.out)
     print(f"{args.out}: SI and SO for {CLK_EDGES} CLK edges, DATA for {FCLK_SAMPLES} FCLK edges, "

@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 TESTBENCH = Path("benches") / "central_block_tb.sv"
-STREAMS = Path("benches") / "central_block"
+STREAMS = Path("tests") / "cases" / "central_block"
 SUMMARY = re.compile(r"^(DATA|SO), reset ([12]): (\d+) (FCLK|CLK) edges judged, (\d+) differ(, first after edge \d+)?$")
 VERDICTS = ("BENCH PASS", "BENCH FAIL")
 
@@ -23,7 +23,8 @@ def parse(text):
     verdict = None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
-        if not line or line.startswith(f"{TESTBENCH}:") or "$finish called" in line:
+        # Icarus's own notes; a short stream file, which it warns of, the bench reports itself
+        if not line or line.startswith("WARNING: ") or "$finish called" in line:
             continue
         if verdict is not None:
             raise GateLevelError(f"line {number} after the verdict: {line!r}")
@@ -38,6 +39,8 @@ def parse(text):
             raise GateLevelError(f"line {number}: {key[0]} of reset {key[1]} given twice")
         counts[key] = (int(match.group(3)), int(match.group(5)))
     missing = [f"{out} of reset {reset}" for out in ("DATA", "SO") for reset in (1, 2) if (out, reset) not in counts]
+    if missing and verdict and verdict != VERDICTS[0]:
+        raise GateLevelError(f"the bench stopped early: {verdict}")
     if missing:
         raise GateLevelError(f"no summary for {', '.join(missing)}")
     if verdict is None:
@@ -45,9 +48,11 @@ def parse(text):
     return counts, verdict
 
 
-def simulate(netlist, cells, work, specify=True, root="."):
-    """Compile and run the bench; the run's output. Only the long-reset run suits cell delays, because a
-    reset pulse between two FCLK edges has not reached DATA by the next edge."""
+RUNS = ("+test=workload", "+test=short_reset +short_reset")
+
+
+def simulate(netlist, cells, work, specify=True, root=".", run=RUNS[0]):
+    """Compile and run the bench with one run's plusargs; the run's output."""
     root = Path(root).resolve()
     bench = root / TESTBENCH
     for path in (bench, root / STREAMS, Path(netlist)):
@@ -63,7 +68,7 @@ def simulate(netlist, cells, work, specify=True, root="."):
     compiled = subprocess.run(command + [str(bench), str(netlist)] + models, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise GateLevelError(f"iverilog failed:\n{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(vvp), "+test=workload"], capture_output=True, text=True, cwd=root)
+    ran = subprocess.run(["vvp", "-n", str(vvp), *run.split()], capture_output=True, text=True, cwd=root)
     if ran.returncode != 0:
         raise GateLevelError(f"vvp failed:\n{ran.stdout}{ran.stderr}")
     return ran.stdout
@@ -75,19 +80,22 @@ def main(argv=None):
     parser.add_argument("--cells", default="views/verilog")
     parser.add_argument("--no-specify", action="store_true")
     args = parser.parse_args(argv)
-    try:
-        with tempfile.TemporaryDirectory(prefix="gatelevel") as work:
-            output = simulate(args.netlist, args.cells, work, specify=not args.no_specify)
-        counts, verdict = parse(output)
-    except (GateLevelError, OSError) as error:
-        print(f"gatelevel: {error}", file=sys.stderr)
-        return 2
-    for line in output.splitlines():
-        if SUMMARY.match(line.rstrip()):
-            print(line.rstrip())
-    print(verdict)
-    wrong = sum(differ for _, differ in counts.values())
-    return 0 if verdict == "BENCH PASS" and wrong == 0 else 1
+    failed = False
+    for run in RUNS:
+        try:
+            with tempfile.TemporaryDirectory(prefix="gatelevel") as work:
+                output = simulate(args.netlist, args.cells, work, specify=not args.no_specify, run=run)
+            counts, verdict = parse(output)
+        except (GateLevelError, OSError) as error:
+            print(f"gatelevel: {run}: {error}", file=sys.stderr)
+            return 2
+        print(f"{run}:")
+        for line in output.splitlines():
+            if SUMMARY.match(line.rstrip()):
+                print(f"  {line.rstrip()}")
+        print(f"  {verdict}")
+        failed |= verdict != "BENCH PASS" or any(differ for _, differ in counts.values())
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -114,10 +114,13 @@ module central_block (
     DFFR_X1 u_divider_3 (.D(johnson[2]), .CLK(fclk_leaf[0]), .RN(fclk_rst_n[0]), .Q(johnson[3]), .QN(johnson_n));
 
     // The load state 1111 is decoded from the first and last stages' Q, one MUX2_X1 deep, because QN is
-    // slower than Q and a decode from a QN missed setup at the slow corner.
+    // slower than Q. The decode takes the last stage from a copy on the load root's leaf, so that the word
+    // clock's net carries no data and the select path of the decode sees no skew.
+    wire johnson_3_copy;
     wire load;
 
-    MUX2_X1 u_load_decode (.A0(johnson[3]), .A1(johnson[0]), .S(johnson[3]), .Y(load));
+    DFFR_X1 u_divider_3_copy (.D(johnson[2]), .CLK(fclk_leaf[2]), .RN(fclk_rst_n[0]), .Q(johnson_3_copy), .QN());
+    MUX2_X1 u_load_decode (.A0(johnson_3_copy), .A1(johnson[0]), .S(johnson_3_copy), .Y(load));
 
     // word clock tree on the last stage: 1 and 2 inverters
     wire [1:0] wclk_leaf;

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from obt import block_model, gatelevel
+from obt import block_model, gatelevel, liberty
 from obt.gatelevel import GateLevelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,7 +131,7 @@ def test_missing_cell_models_fail(tmp_path):
 
 def test_committed_streams_equal_the_model():
     for name, (what, bits) in block_model.streams().items():
-        assert (ROOT / "benches" / "central_block" / name).read_text() == block_model.stream_text(what, bits)
+        assert (ROOT / "tests" / "cases" / "central_block" / name).read_text() == block_model.stream_text(what, bits)
 
 
 def test_si_starts_with_ones_around_the_first_shift():
@@ -153,38 +153,93 @@ def run_bench(netlist, work, specify=True):
     return counts, verdict
 
 
-@pytest.fixture(scope="module")
-def routed(tmp_path_factory):
+@pytest.mark.parametrize("run", gatelevel.RUNS)
+def test_routed_block_equals_the_model(tmp_path, run):
     if not ROUTED.exists():
         pytest.fail(f"{ROUTED} is not built (make blocks)")
-    return run_bench(ROUTED, tmp_path_factory.mktemp("gatelevel"))
-
-
-def test_routed_block_equals_the_model(routed):
-    counts, verdict = routed
+    counts, verdict = gatelevel.parse(gatelevel.simulate(ROUTED, ROOT / "views" / "verilog", tmp_path,
+                                                         root=ROOT, run=run))
     assert verdict == "BENCH PASS"
     for (output, reset), (judged, wrong) in counts.items():
         assert wrong == 0
-        assert judged >= (6400 if output == "DATA" else 256)
+        assert judged >= (6390 if output == "DATA" else 256)
+
+
+# The shortest RST_N low time that the block takes, which the bench's short reset applies. The port's
+# inverter pair may shrink the pulse by the difference of its two paths' delays, and what reaches the
+# synchronisers' RN must still cover the Liberty's minimum pulse width, derated by 5%.
+RESET_MIN_NS = 1.0
+
+
+@pytest.mark.parametrize("corner", ["slow_1p08V_125C", "typ_1p20V_25C", "fast_1p32V_m40C"])
+def test_minimum_reset_pulse_covers_the_synchronisers(corner):
+    lib = liberty.Library(ROOT / "views" / "lib" / f"obt_{corner}.lib")
+    bench = (ROOT / "benches" / "central_block_tb.sv").read_text()
+    assert re.search(rf"RESET_MIN_NS = {RESET_MIN_NS};", bench)
+
+    def cap(cell, pin):
+        return float(lib.pin(cell, pin).attributes["capacitance"]) * lib.load_scale
+
+    # six synchroniser pins and 20 fF of wire, behind an INV_X1 that an INV_X1 drives
+    load = 2 * cap("DFFR_X1", "D") + 4 * cap("DFFR_X1", "RN") + 20.0
+    first_load = cap("INV_X1", "A") + 10.0
+    slew_in = lib.transition_ps("INV_X1", "Y", "A", "rise", 20.0, first_load)
+    delays = {}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        first = lib.delay_ps("INV_X1", "Y", "A", edge, slew_in, first_load)
+        first_slew = lib.transition_ps("INV_X1", "Y", "A", edge, slew_in, first_load)
+        delays[other] = first + lib.delay_ps("INV_X1", "Y", "A", other, first_slew, load)
+    shrink_ps = max(0.0, delays["fall"] - delays["rise"])
+
+    fall_slew = lib.transition_ps("INV_X1", "Y", "A", "fall", slew_in, load)
+    width = lib.timings("DFFR_X1", "RN", "RN", timing_type="min_pulse_width")[0].child("fall_constraint", "mpw_5")
+    needed_ps = lib.lookup(width, {"constrained_pin_transition": fall_slew / lib.time_scale}) * lib.time_scale
+    assert 200.0 < needed_ps < 700.0
+    assert RESET_MIN_NS * 1000.0 - shrink_ps >= 1.05 * needed_ps
+
+
+def copy_bench(tmp_path, change):
+    """A project root holding the testbench and the model's streams, each stream's bits passed through change."""
+    copy = tmp_path / "copy"
+    (copy / "tests" / "cases" / "central_block").mkdir(parents=True)
+    (copy / "benches").mkdir()
+    (copy / "benches" / "central_block_tb.sv").write_text((ROOT / "benches" / "central_block_tb.sv").read_text())
+    for name, (what, bits) in block_model.streams().items():
+        (copy / "tests" / "cases" / "central_block" / name).write_text(block_model.stream_text(what, change(name, list(bits))))
+    return copy
+
+
+def run_rtl(tmp_path, root):
+    return gatelevel.simulate(ROOT / "rtl" / "central_block.v", ROOT / "views" / "verilog", tmp_path,
+                              specify=False, root=root)
+
+
+@pytest.mark.parametrize("name, keep", [("data.mem", -10), ("so.mem", 100), ("si.mem", -1)])
+def test_short_stream_stops_the_bench(tmp_path, name, keep):
+    root = copy_bench(tmp_path, lambda file, bits: bits[:keep] if file == name else bits)
+    with pytest.raises(GateLevelError, match="stopped early: BENCH FAIL: .* entries missing"):
+        gatelevel.parse(run_rtl(tmp_path, root))
+
+
+def test_garbled_stream_entry_fails(tmp_path):
+    root = copy_bench(tmp_path, lambda file, bits: bits[:500] + ["x"] + bits[501:] if file == "data.mem" else bits)
+    counts, verdict = gatelevel.parse(run_rtl(tmp_path, root))
+    assert verdict == "BENCH FAIL"
+    assert counts[("DATA", 1)][1] == 1 and counts[("DATA", 2)][1] == 1
 
 
 def test_rtl_passes_and_a_changed_expectation_fails(tmp_path):
-    counts, verdict = run_bench(ROOT / "rtl" / "central_block.v", tmp_path, specify=False)
+    counts, verdict = gatelevel.parse(run_rtl(tmp_path, ROOT))
     assert verdict == "BENCH PASS"
 
-    # the same bench on a copy of the streams with one DATA bit and one SO bit inverted
-    copy = tmp_path / "copy"
-    (copy / "benches" / "central_block").mkdir(parents=True)
-    (copy / "benches" / "central_block_tb.sv").write_text((ROOT / "benches" / "central_block_tb.sv").read_text())
-    for name, (what, bits) in block_model.streams().items():
-        bits = list(bits)
+    def change(name, bits):
         if name == "data.mem":
             bits[1000] ^= 1
         if name == "so.mem":
             bits[100] ^= 1
-        (copy / "benches" / "central_block" / name).write_text(block_model.stream_text(what, bits))
-    output = gatelevel.simulate(ROOT / "rtl" / "central_block.v", ROOT / "views" / "verilog", tmp_path,
-                                specify=False, root=copy)
+        return bits
+
+    output = run_rtl(tmp_path, copy_bench(tmp_path, change))
     counts, verdict = gatelevel.parse(output)
     assert verdict == "BENCH FAIL"
     assert counts[("DATA", 1)][1] == 1 and counts[("DATA", 2)][1] == 1

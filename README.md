@@ -43,7 +43,7 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make blocks`, `mak
 | `make check-block` | `signoff run signoff/central_block.toml` alone, on what is built already |
 | `make bench` | DFFR_X1 and MUX2_X1 beside sg13g2_dfrbp_1 and sg13g2_mux2_1 in ngspice at the slow and typical corners, `build/benches/central_cells.md` |
 | `make blocks` | `build/block/central_block.{synth.v,odb,def,v,gds}` and `central_block.cells.txt` (cells by master, area and utilisation) |
-| `make streams` | `benches/central_block/*.mem`, the model's SI, SO and DATA streams that the testbench reads (committed) |
+| `make streams` | `tests/cases/central_block/*.mem`, the model's SI, SO and DATA streams that the testbench reads (committed) |
 | `make gatelevel` | the testbench on the routed netlist in Icarus with the cells' `specify` delays, two reset phases of 256 CLK edges |
 
 Nothing under `build/` is committed. Generated files that are committed (the rule table, LEF, Liberty, Verilog, the testbench's streams and `doc/library_vs_kit.md`) name their generator on their first line. `signoff run` holds the first four equal to a fresh build, and `tests/test_block.py` the streams. `runs/signoff.csv` holds the central block's main figures, which its sign-off's `record` check holds each run to within 2%; after a change that moves them, `signoff run signoff/central_block.toml --record` writes it again.

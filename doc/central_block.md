@@ -22,9 +22,9 @@ Each clock domain leaves reset in three steps. A two-stage synchroniser takes RS
 | CLK | 2 flops | 8, fed through two levels of INV_X1 pairs because they are 16 pins | 8 chain stages |
 | FCLK | 2 flops | 4, fed directly (8 pins) | the divider and load tree (7), the word register (8), selects and stages 0 to 3 (8), selects and stages 4 to 7 (8) |
 
-RST_N itself reaches only the six pins of the two synchronisers. A domain leaves reset just after the third edge of its clock after RST_N rises.
+RST_N itself reaches only the six pins of the two synchronisers. A domain leaves reset just after the third edge of its clock after RST_N rises. RST_N must stay low for at least 1 ns at the block's port. That covers the synchronisers' RN pulse width at the slow corner (543 ps from our Liberty at the 279 ps slew of the port's inverter pair into those six pins, 570 ps with the 5% derate), and it is one FCLK period, so the first FCLK synchroniser stage also samples the low level. `tests/test_block.py` makes that hand calculation at each corner.
 
-On FCLK, a four-flop Johnson counter divides by eight. It fills with ones from the release, and its last stage is the word clock. The state 1111 is decoded by one MUX2_X1 from the first and last stages' Q (an AND with the first stage on S and A0), which gives a load pulse one bit period long every eight periods and has the depth of the lane's select path. A decode from one stage's Q and the next one's QN missed setup by 28 ps at the slow corner, because our QN is slower than Q. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, four edges after the word clock registered the word. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 holds its own bit, because what it would shift in never reaches DATA before the next load.
+On FCLK, a four-flop Johnson counter divides by eight. It fills with ones from the release, and its last stage is the word clock. The state 1111 is decoded by one MUX2_X1 from the first and last stages' Q (an AND with the last stage on S and A0), which gives a load pulse one bit period long every eight periods and has the depth of the lane's select path. The decode takes the last stage from a copy flop on the load root's clock leaf, so the word clock's net carries no data and the decode's launch and capture see no skew. A decode from one stage's Q and the next one's QN missed setup by 28 ps at the slow corner, because our QN is slower than Q, and the decode from the word clock's own net missed by 35 ps with a clock leaf of skew against it. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, four edges after the word clock registered the word. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 holds its own bit, because what it would shift in never reaches DATA before the next load.
 
 The word source is an 8-bit register on the word clock. It holds the last eight bits of the sequence b[n] = b[n−1] ⊕ b[n−7] (x^7 + x^6 + 1), and its newest seven bits are the state from which the next word is computed. The register resets to zero. An all-zero state is treated as if its newest bit were set, so the first word after reset is the eight bits that follow the state 0000001, and a disturbed register can never stay at zero.
 
@@ -48,14 +48,14 @@ The central cells have no buffer, so the flow builds no clock tree. The trees ar
 | clock | levels (inverters a level) | flops a leaf |
 |---|---|---|
 | CLK | 1, 2, 4, 13 | 5 or 6, in chain order, each release flop ahead of its eight stages |
-| FCLK | 1, 8 | 4 on the divider, the synchroniser with two release flops, the other two release flops with the load root, 2 on the load branches, and 4 on each pair of lane stages with their selects |
+| FCLK | 1, 8 | 4 on the divider, the synchroniser with two release flops, the other two release flops with the load root and the divider's copy, 2 on the load branches, and 4 on each pair of lane stages with their selects |
 | word clock | 1, 2 | 4 |
 
 With six or seven flops a leaf, the CLK leaves reached 152 ps of clock slew at the typical corner against the sign-off limit of 150 ps, which set the 13 leaves. Each select flop shares a leaf with its own lane stage, and neighbouring stages share a leaf in pairs, so the skew on the lane's shift path is small.
 
 ## Synthesis
 
-Yosys (`flow/synth.tcl`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The release flops, the divider, the load tree, the select flops and the lane are instantiated in the RTL, because Yosys would otherwise merge equal flops or put an inverter into the decode. The build stops if any cell is left unmapped or the netlist holds a constant. `tests/test_synthesis.py` runs the same script on small cases: every gate kind mapped and simulated against its RTL, and a constant output, a latch and a flop with no reset, which must each stop it.
+Yosys (`flow/synth.tcl`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The release flops, the divider and its copy, the load tree, the select flops and the lane are instantiated in the RTL, because Yosys would otherwise merge equal flops or put an inverter into the decode. The build stops if any cell is left unmapped or the netlist holds a constant. `tests/test_synthesis.py` runs the same script on small cases: every gate kind mapped and simulated against its RTL, and a constant output, a latch and a flop with no reset, which must each stop it.
 
 ## Place and route
 
@@ -65,7 +65,7 @@ Sign-off takes our site, tracks, pitches and units as given, so `tests/test_plat
 
 ## Testbench
 
-`benches/central_block_tb.sv` is one testbench for Verilator and Icarus. It drives FCLK at 0.8 ns (or the `+period_ns` that sign-off passes) and CLK at 20 ns, and compares DATA and SO with the model's streams, which it reads from `benches/central_block/`. `python -m obt.block_model` (`make streams`) writes those files from the cycle model `obt.block_model`, and a test holds the committed files equal to a fresh write:
+`benches/central_block_tb.sv` is one testbench for Verilator and Icarus. It drives FCLK at 0.8 ns (or the `+period_ns` that sign-off passes) and CLK at 20 ns, and compares DATA and SO with the model's streams, which it reads from `tests/cases/central_block/`. `python -m obt.block_model` (`make streams`) writes those files from the cycle model `obt.block_model`, and a test holds the committed files equal to a fresh write:
 
 | file | contents |
 |---|---|
@@ -73,9 +73,9 @@ Sign-off takes our site, tracks, pitches and units as given, so `tests/test_plat
 | `so.mem` | SO after each of those edges |
 | `data.mem` | DATA after FCLK edges 1 to 6,500 |
 
-Each output is read just before the rising edge of its clock, so it holds the value after the previous edge, and every edge is judged, DATA before the first load included. The run holds two reset phases of 256 CLK edges, and the second reset comes while every register holds data, so a register that misses its reset changes the outputs. In the run `+test=workload` the second reset is 25 ns long across CLK and FCLK edges. In the run `+short_reset` it is a 0.5 ns pulse between two FCLK edges that no CLK edge sees, which a flop of the first synchroniser stage that missed its reset would carry through. The ones at the start of SI make a release one CLK edge early or late change SO. The bench has a watchdog at 12 us, writes no file and ends with BENCH PASS or BENCH FAIL.
+Each output is read just before the rising edge of its clock, so it holds the value after the previous edge. Every edge from 2 ns after RST_N falls is judged, DATA before the first load included, because with cell delays the reset takes four flops and two inverter pairs to reach DATA. The run holds two reset phases of 256 CLK edges, and the second reset comes while every register holds data, so a register that misses its reset changes the outputs. In the run `+test=workload` the second reset is 25 ns long across CLK and FCLK edges. In the run `+short_reset` it is the 1 ns minimum, which no CLK edge sees, so a CLK synchroniser flop that missed its reset would carry its value through. The ones at the start of SI make a release one CLK edge early or late change SO. The bench has a watchdog at 12 us, writes no file and ends with BENCH PASS or BENCH FAIL.
 
-`python -m obt.gatelevel NETLIST` (also `make gatelevel` and `tests/test_block.py`) runs the same testbench in Icarus on a netlist with the cells of `views/verilog` and their `specify` delays. It runs the workload only, because with cell delays the reset takes four flops and two inverter pairs to reach DATA, longer than the short pulse leaves before the next edge.
+`python -m obt.gatelevel NETLIST` (also `make gatelevel` and `tests/test_block.py`) runs both runs of the same testbench in Icarus on a netlist with the cells of `views/verilog` and their `specify` delays. Icarus does not run the cells' timing checks.
 
 ## Sign-off
 
@@ -87,32 +87,33 @@ The constraints follow the limits: FCLK 0.8 ns and CLK 20 ns with their uncertai
 |---|---|
 | WCLK, FCLK divided by eight on the divider's last stage | the word register's clock |
 | `set_max_delay` 5 ns and `set_false_path -hold` from RST_N | asynchronous, released by a synchroniser in each domain |
-| multicycle 4 (setup) and 3 (hold) from WCLK to FCLK | four FCLK periods from the word clock edge to the lane's load |
+| multicycle 4 (setup) and 3 (hold) from WCLK to the lane stages' D | four FCLK periods from the word clock edge to the lane's load |
 | no removal check from the word register's release flop to WCLK | the divider is held in reset until the same edge, so the word clock first rises four periods after the release |
 
-The word clock has its own limits entry in the configuration (6.4 ns, with FCLK's uncertainty), because the locked entries name FCLK and CLK only. Sign-off notes that it does not prove the multicycle and the removal exception. The multicycle holds by the edge table above. The removal exception holds because the word register and the divider leave reset on the same FCLK edge.
+The word clock has its own limits entry in the configuration (6.4 ns, with FCLK's uncertainty), because the locked entries name FCLK and CLK only. Sign-off notes that it does not prove the multicycle and the removal exception. The multicycle holds by the edge table above, and it names the lane stages' D, because the only paths from WCLK to them pass the leaves' A1 from the word register. The removal exception holds because the word register and the divider leave reset on the same FCLK edge, and the divider stays at 0000 until then, however short the reset.
 
-Two planted faults of the specification patch the RTL, and the block's `faults` check must see the bench fail on each: `lfsr_tap_moved` (feedback from the second-newest bit, x^7 + x^5 + 1) and `staggered_select` (the selects fed as a one-hot ring). The library's configuration runs the same two patches through a new place and route and the Icarus run of `obt.gatelevel`.
+Two planted faults patch the RTL, and the block's `faults` check must see the bench fail on each: the specification's `lfsr_tap_moved` (feedback from the second-newest bit, x^7 + x^5 + 1) and `staggered_select` (the selects fed as a one-hot ring, case c of the plan's second review). The library's configuration runs the same two patches through a new place and route and the Icarus run of `obt.gatelevel`.
 
 ## Results
 
-From `signoff run signoff/central_block.toml --record` on the working tree of this change, before its commit (1 min 49 s wall, 341 core-seconds), after `make blocks` (synthesis 1 s, place and route 11 s):
+From `signoff run signoff/central_block.toml --record` on the working tree of this change before its commit (57 s wall, 294 core-seconds, while the library's characterisation ran beside it), after `make blocks`:
 
 | item | value |
 |---|---|
 | verdict | SIGNOFF OPEN: 27 checks pass, mutants open (pending), six not applicable |
-| cells | 111 DFFR_X1, 55 INV_X1, 15 MUX2_X1, 8 XOR2_X1, and 1,424 TAP |
-| die, core | 114.24 × 115.92 um, 11,075.10 um² |
-| cells other than TAP | 7,630.16 um², 68.9% of the core |
-| worst setup slack | slow +6 ps (FCLK synchroniser into a release flop's D), typical +290 ps, fast +455 ps |
-| worst hold slack | slow +153 ps, typical +77 ps, fast +32 ps (each between two shift-chain stages) |
-| DATA output setup | slow +63 ps, typical +251 ps, fast +357 ps |
-| clock slew | 130 ps at the typical corner (limit 150) |
-| power | 1.78 mW on the workload at the typical corner, IR drop 0.31% |
+| cells | 112 DFFR_X1, 55 INV_X1, 15 MUX2_X1, 8 XOR2_X1, and 1,420 TAP |
+| die, core | 114.72 × 115.92 um, 11,125.90 um² |
+| cells other than TAP | 7,690.64 um², 69.1% of the core |
+| worst setup slack | slow +41 ps (FCLK synchroniser into a release flop's D), typical +317 ps, fast +472 ps |
+| load decode, setup | slow +44 ps, typical +317 ps, fast +475 ps |
+| worst hold slack | slow +151 ps, typical +76 ps, fast +32 ps (each between two shift-chain stages) |
+| DATA output setup | slow +49 ps, typical +244 ps, fast +353 ps |
+| clock slew | 132 ps at the typical corner (limit 150) |
+| power | 1.81 mW on the workload at the typical corner, IR drop 0.34% |
 | coverage | 100% of 23 lines and 10 branches |
 | mutants | 27 of 30 over all modules, 12 of 20 in control logic (bar 14) |
 | faults | lfsr_tap_moved and staggered_select make the bench fail |
-| routing, DRC, LVS | no violation; LVS compared 1,613 instances and 306 nets |
+| routing, DRC, LVS | no violation; LVS compared 1,610 instances and 308 nets |
 
 ## Not checked here
 

@@ -37,3 +37,24 @@ In MUX2_X1 the two branch columns next to the supply contacts carry SN on the NM
 DFFR_X1 has four clocked stages, so CN and CP must reach split columns all along the cell. CN runs on tracks 4 and 7 and CP on tracks 5 and 6, and the nets whose NMOS and PMOS contacts share a column (D, M, MB) cross these four tracks in poly. Such a crossing is a bridge: a poly strip between two poly contacts, placed in a diffusion break, whose Metal1 covers reach over to the contact straps on tracks 3 and 8. The PCell refuses widths that its routing cannot take, so each width parameter has a range (for example 0.30 to 0.76 um for the NAND), and a width change inside the ranges keeps the cell at 25 sites.
 
 Note that Q's PMOS drain reaches the Q pin through about ten squares of poly and two poly contacts. The extraction that sign-off uses has no wire resistance, so no figure includes this.
+
+## Antenna areas
+
+The LEF writer (`python -m obt.lef`) gives every input pin the gate area that its net reaches and every output pin the source and drain diffusion on its net, so that the router's antenna check has something to judge. Both come from the layout's own connectivity: poly over Activ is gate, Activ outside poly and outside the tap strips is diffusion, and a pin's net is followed through Cont, Metal1 and Via1. An input that reaches only diffusion gets a diffusion area and no gate area, as the kit writes its antenna diode. The D of DFFR_X1 is such an input, because it drives the drains of the input transmission gate. A pin that reaches neither is refused.
+
+| cell | pin | gate area (um²) | diffusion area (um²) |
+|---|---|---|---|
+| INV_X1 | A | 0.2418 | |
+| INV_X1 | Y | | 0.6324 |
+| XOR2_X1 | A, B | 0.4056 each | |
+| XOR2_X1 | Y | | 0.884 |
+| MUX2_X1 | A0, A1 | 0.2418 each | |
+| MUX2_X1 | S | 0.3991 | |
+| MUX2_X1 | Y | | 0.6324 |
+| DFFR_X1 | D | | 0.3366 |
+| DFFR_X1 | CLK | 0.2574 | |
+| DFFR_X1 | RN | 0.3068 | |
+| DFFR_X1 | Q | | 0.6528 |
+| DFFR_X1 | QN | | 0.442 |
+
+INV_X1 checks by hand: its gate area is 0.13 × (0.74 + 1.12) = 0.2418 um², and each drain runs 0.34 um from the gate edge (Cnt.f 0.11, Cnt.a 0.16 and Cnt.c 0.07), so its diffusion is 0.34 × 1.86 = 0.6324 um², both as the kit's sg13g2_inv_1. `tests/test_lef.py` makes that calculation, compares every gate area with the schematic's W × L, and reads the areas back through OpenROAD.

@@ -96,17 +96,17 @@ Two planted faults patch the RTL, and the block's `faults` check must see the be
 
 ## Results
 
-From `signoff run signoff/central_block.toml --record` on the working tree of this change before its commit (57 s wall, 294 core-seconds, while the library's characterisation ran beside it), after `make blocks`:
+From `signoff run signoff/central_block.toml` in the CI run (`bash .ci/run`) on a clean clone of main at 148e27e, whose block sign-off step took 57 s and 288 core-seconds, after `make blocks` (synthesis 0 s, place and route 10 s). Its figures equal those of `runs/signoff.csv`, which the `record` check compared:
 
 | item | value |
 |---|---|
-| verdict | SIGNOFF OPEN: 27 checks pass, mutants open (pending), six not applicable |
+| verdict | SIGNOFF OPEN: 28 checks pass, mutants open (pending), five not applicable |
 | cells | 112 DFFR_X1, 55 INV_X1, 15 MUX2_X1, 8 XOR2_X1, and 1,420 TAP |
 | die, core | 114.72 × 115.92 um, 11,125.90 um² |
 | cells other than TAP | 7,690.64 um², 69.1% of the core |
-| worst setup slack | slow +41 ps (FCLK synchroniser into a release flop's D), typical +317 ps, fast +472 ps |
+| worst setup slack between registers | slow +41 ps (FCLK synchroniser into a release flop's D), typical +317 ps, fast +472 ps |
 | load decode, setup | slow +44 ps, typical +317 ps, fast +475 ps |
-| worst hold slack | slow +151 ps, typical +76 ps, fast +32 ps (each between two shift-chain stages) |
+| worst hold slack between registers | slow +151 ps, typical +76 ps, fast +32 ps (each from chain stage 32 to 33, across two CLK leaves) |
 | DATA output setup | slow +49 ps, typical +244 ps, fast +353 ps |
 | clock slew | 132 ps at the typical corner (limit 150) |
 | power | 1.81 mW on the workload at the typical corner, IR drop 0.34% |

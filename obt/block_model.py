@@ -90,13 +90,6 @@ def write_streams(out):
         (out / name).write_text(stream_text(what, bits))
 
 
-def mismatches(observed, expected):
-    """Indices where two equal-length bit lists differ."""
-    if len(observed) != len(expected):
-        raise ValueError(f"{len(observed)} bits observed against {len(expected)} expected")
-    return [i for i, (a, b) in enumerate(zip(observed, expected)) if a != b]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m obt.block_model")
     parser.add_argument("--out", default="tests/cases/central_block")

@@ -58,7 +58,7 @@ module central_block (
         if (!rst_n_in) csync <= 2'b00;
         else           csync <= {csync[0], rst_n_in};
 
-    // The synchroniser drives 16 release pins, so two levels of inverter pairs spread it to four pins a net.
+    // The synchroniser drives 16 release pins, so two levels of INV_X1 spread it, four pins a net.
     wire [1:0] csync_spread;
     wire [3:0] clk_release_in;
     wire [7:0] clk_rst_n;

@@ -59,26 +59,6 @@ def test_chain_delays_si_by_its_stages_after_release():
     assert so[first - 1] == 1
 
 
-# comparison
-
-def test_one_bit_is_found_in_either_stream():
-    expected = block_model.data_stream(100)
-    observed = list(expected)
-    observed[57] ^= 1
-    assert block_model.mismatches(observed, expected) == [57]
-    assert block_model.mismatches(expected, observed) == [57]
-
-
-def test_unknown_bit_is_a_mismatch():
-    expected = [0, 1, 0]
-    assert block_model.mismatches([0, "x", 0], expected) == [1]
-
-
-def test_unequal_lengths_fail():
-    with pytest.raises(ValueError):
-        block_model.mismatches([0, 1], [0, 1, 1])
-
-
 # testbench output
 
 def summary(wrong=0, extra=(), verdict="BENCH PASS"):
@@ -146,12 +126,6 @@ def test_data_stream_covers_a_reset_phase():
 
 
 # the bench on the RTL and on the routed netlist
-
-def run_bench(netlist, work, specify=True):
-    counts, verdict = gatelevel.parse(gatelevel.simulate(netlist, ROOT / "views" / "verilog", work,
-                                                         specify=specify, root=ROOT))
-    return counts, verdict
-
 
 @pytest.mark.parametrize("run", gatelevel.RUNS)
 def test_routed_block_equals_the_model(tmp_path, run):

@@ -19,8 +19,8 @@ Each clock domain leaves reset in three steps. A two-stage synchroniser takes RS
 
 | domain | synchroniser | release flops | each releases |
 |---|---|---|---|
-| CLK | 2 flops | 8, fed through two levels of INV_X1 pairs because they are 16 pins | 8 chain stages |
-| FCLK | 2 flops | 4, fed directly (8 pins) | the divider and load tree (7), the word register (8), selects and stages 0 to 3 (8), selects and stages 4 to 7 (8) |
+| CLK | 2 flops | 8, fed through two levels of INV_X1, because they are 16 pins | 8 chain stages |
+| FCLK | 2 flops | 4, fed directly (8 pins) | the divider, its copy and the load tree (8), the word register (8), selects and stages 0 to 3 (8), selects and stages 4 to 7 (8) |
 
 RST_N itself reaches only the six pins of the two synchronisers. A domain leaves reset just after the third edge of its clock after RST_N rises. RST_N must stay low for at least 1 ns at the block's port. That covers the synchronisers' RN pulse width at the slow corner (543 ps from our Liberty at the 279 ps slew of the port's inverter pair into those six pins, 570 ps with the 5% derate), and it is one FCLK period, so the first FCLK synchroniser stage also samples the low level. `tests/test_block.py` makes that hand calculation at each corner.
 

@@ -57,4 +57,4 @@ The LEF writer (`python -m obt.lef`) gives every input pin the gate area that it
 | DFFR_X1 | Q | | 0.6528 |
 | DFFR_X1 | QN | | 0.442 |
 
-INV_X1 checks by hand: its gate area is 0.13 × (0.74 + 1.12) = 0.2418 um², and each drain runs 0.34 um from the gate edge (Cnt.f 0.11, Cnt.a 0.16 and Cnt.c 0.07), so its diffusion is 0.34 × 1.86 = 0.6324 um², both as the kit's sg13g2_inv_1. `tests/test_lef.py` makes that calculation, compares every gate area with the schematic's W × L, and reads the areas back through OpenROAD.
+For INV_X1 the figures follow from its drawing: its gate area is 0.13 × (0.74 + 1.12) = 0.2418 um², and each drain runs 0.34 um from the gate edge (Cnt.f 0.11, Cnt.a 0.16 and Cnt.c 0.07), so its diffusion is 0.34 × 1.86 = 0.6324 um², both as the kit's sg13g2_inv_1. `tests/test_lef.py` makes that calculation, compares every gate area with the schematic's W × L, and reads the areas back through OpenROAD.

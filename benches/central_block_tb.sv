@@ -29,18 +29,27 @@ module central_block_tb;
     int fclk_edge = 0;
     int clk_edge = 0;
     int phase = 0;
-    int data_judged [0:1] = '{0, 0};
-    int data_wrong [0:1] = '{0, 0};
-    int data_first [0:1] = '{0, 0};
-    int so_judged [0:1] = '{0, 0};
-    int so_wrong [0:1] = '{0, 0};
-    int so_first [0:1] = '{0, 0};
+    // counts by output (DATA, SO) and reset phase
+    localparam int DATA_OUT = 0;
+    localparam int SO_OUT = 1;
+    int judged_count [0:1][0:1] = '{'{0, 0}, '{0, 0}};
+    int wrong_count [0:1][0:1] = '{'{0, 0}, '{0, 0}};
+    int first_wrong [0:1][0:1] = '{'{0, 0}, '{0, 0}};
     int file_errors = 0;
 
     // An output is judged once reset has acted, SETTLE_NS after RST_N fell, because with cell delays the
     // reset takes four flops and two inverter pairs to reach DATA.
     function automatic bit judged();
         return reset_seen && $realtime - reset_fell_at >= SETTLE_NS;
+    endfunction
+
+    function automatic void tally(int output_index, logic observed, logic expected, int edge_number);
+        judged_count[output_index][phase]++;
+        if (observed !== expected) begin
+            if (wrong_count[output_index][phase] == 0)
+                first_wrong[output_index][phase] = edge_number;
+            wrong_count[output_index][phase]++;
+        end
     endfunction
 
     always @(negedge RST_N) begin
@@ -58,18 +67,11 @@ module central_block_tb;
         forever begin
             #(fclk_half);
             if (judged()) begin
-                logic expected;
                 if (fclk_edge >= FCLK_SAMPLES) begin
                     $display("BENCH FAIL: more FCLK edges than the expected DATA stream holds");
                     $finish;
                 end
-                expected = fclk_edge == 0 ? 1'b0 : data_bits[fclk_edge - 1][0];
-                data_judged[phase]++;
-                if (DATA !== expected) begin
-                    if (data_wrong[phase] == 0)
-                        data_first[phase] = fclk_edge;
-                    data_wrong[phase]++;
-                end
+                tally(DATA_OUT, DATA, fclk_edge == 0 ? 1'b0 : data_bits[fclk_edge - 1][0], fclk_edge);
             end
             FCLK = 1'b1;
             if (RST_N && reset_seen)
@@ -83,16 +85,8 @@ module central_block_tb;
     initial begin
         #(3 * CLK_HALF);
         forever begin
-            if (judged()) begin
-                logic expected;
-                expected = clk_edge == 0 ? 1'b0 : so_bits[clk_edge - 1][0];
-                so_judged[phase]++;
-                if (SO !== expected) begin
-                    if (so_wrong[phase] == 0)
-                        so_first[phase] = clk_edge;
-                    so_wrong[phase]++;
-                end
-            end
+            if (judged())
+                tally(SO_OUT, SO, clk_edge == 0 ? 1'b0 : so_bits[clk_edge - 1][0], clk_edge);
             CLK = 1'b1;
             if (RST_N && reset_seen)
                 clk_edge++;
@@ -151,19 +145,17 @@ module central_block_tb;
         wait (clk_edge == CLK_EDGES);
         @(negedge CLK);
 
-        for (int p = 0; p < 2; p++) begin
-            if (data_wrong[p])
-                $display("DATA, reset %0d: %0d FCLK edges judged, %0d differ, first after edge %0d",
-                         p + 1, data_judged[p], data_wrong[p], data_first[p]);
-            else
-                $display("DATA, reset %0d: %0d FCLK edges judged, 0 differ", p + 1, data_judged[p]);
-            if (so_wrong[p])
-                $display("SO, reset %0d: %0d CLK edges judged, %0d differ, first after edge %0d",
-                         p + 1, so_judged[p], so_wrong[p], so_first[p]);
-            else
-                $display("SO, reset %0d: %0d CLK edges judged, 0 differ", p + 1, so_judged[p]);
-        end
-        if (data_wrong[0] || data_wrong[1] || so_wrong[0] || so_wrong[1])
+        for (int p = 0; p < 2; p++)
+            for (int o = 0; o < 2; o++)
+                if (wrong_count[o][p])
+                    $display("%0s, reset %0d: %0d %0s edges judged, %0d differ, first after edge %0d",
+                             o == DATA_OUT ? "DATA" : "SO", p + 1, judged_count[o][p],
+                             o == DATA_OUT ? "FCLK" : "CLK", wrong_count[o][p], first_wrong[o][p]);
+                else
+                    $display("%0s, reset %0d: %0d %0s edges judged, 0 differ",
+                             o == DATA_OUT ? "DATA" : "SO", p + 1, judged_count[o][p],
+                             o == DATA_OUT ? "FCLK" : "CLK");
+        if (wrong_count[0][0] || wrong_count[0][1] || wrong_count[1][0] || wrong_count[1][1])
             $display("BENCH FAIL");
         else
             $display("BENCH PASS");

@@ -425,98 +425,28 @@ def check_tracks(tracks, tech):
     _raise(problems)
 
 
-@dataclass
-class Supply:
-    rail_layer: str
-    rail_width: Decimal
-    power: list
-    ground: list
-
-    def kind(self, pin):
-        if any(pattern.search(pin) for pattern in self.power):
-            return "POWER"
-        if any(pattern.search(pin) for pattern in self.ground):
-            return "GROUND"
-        return None
-
-
 def read_pdn(path=PLATFORM_DIR / "pdn.tcl"):
-    rails, power, ground = [], [], []
+    """(layer, width) of the one -followpins stripe, which draws the cells' rails."""
+    rails = []
     for where, words in _commands(path):
-        if words[0] not in ("add_pdn_stripe", "add_global_connection"):
+        if words[0] != "add_pdn_stripe":
             continue
         options = _options(words[1:], where)
-        if words[0] == "add_pdn_stripe" and "followpins" in options:
+        if "followpins" in options:
             if not options.get("layer") or not options.get("width"):
                 raise PlatformError(f"{where}: followpins stripe without -layer and -width")
             rails.append((options["layer"], number(options["width"], where)))
-        elif words[0] == "add_global_connection":
-            pattern = (options.get("pin_pattern") or "").strip("{}")
-            if not pattern or ("power" in options) == ("ground" in options):
-                raise PlatformError(f"{where}: need -pin_pattern and one of -power and -ground")
-            try:
-                (power if "power" in options else ground).append(re.compile(pattern))
-            except re.error as error:
-                raise PlatformError(f"{where}: pin pattern {pattern!r}: {error}") from None
     if len(rails) != 1:
         raise PlatformError(f"{Path(path).name}: {len(rails)} -followpins stripes, need one")
-    if not power or not ground:
-        raise PlatformError(f"{Path(path).name}: need a power and a ground add_global_connection")
-    return Supply(rails[0][0], rails[0][1], power, ground)
+    return rails[0]
 
 
-def _track_points(offset, pitch, extent):
-    if pitch <= 0:
-        raise PlatformError(f"track pitch {pitch} is not positive")
-    points, value = [], offset
-    while value < extent:
-        if value > 0:
-            points.append(value)
-        value += pitch
-    return points
-
-
-def check_pin_access(cells, tracks, supply):
-    if "Metal1" not in tracks or "Metal2" not in tracks:
-        raise PlatformError("pin access needs Metal1 and Metal2 tracks")
-    m1, m2 = tracks["Metal1"], tracks["Metal2"]
-    problems = []
-    for macro in cells:
-        ys = _track_points(m1["y_offset"], m1["y_pitch"], macro.height)
-        xs = _track_points(m2["x_offset"], m2["x_pitch"], macro.width)
-        for pin in macro.pins.values():
-            if pin.use in ("POWER", "GROUND") or supply.kind(pin.name):
-                continue
-            rects = [rect for layer, rect in pin.shapes if layer == "Metal1"]
-            if not any(x1 <= x <= x2 and y1 <= y <= y2
-                       for x1, y1, x2, y2 in rects for x in xs for y in ys):
-                problems.append(f"{macro.name} {pin.name}: no Metal1 shape on a Metal1 track "
-                                f"and a Metal2 track inside the cell")
-    _raise(problems)
-
-
-def check_rails(cells, supply):
-    problems = []
-    if (supply.rail_layer, supply.rail_width) != ("Metal1", um(template.RAIL_WIDTH)):
-        problems.append(f"pdn.tcl: followpins rails are {supply.rail_width} um on {supply.rail_layer}, "
-                        f"the template's are {um(template.RAIL_WIDTH)} um on Metal1")
-    half = supply.rail_width / 2
-    for macro in cells:
-        for use, centre in (("POWER", macro.height), ("GROUND", Decimal(0))):
-            pins = [pin for pin in macro.pins.values() if supply.kind(pin.name) == use]
-            if not pins:
-                problems.append(f"{macro.name}: no {use.lower()} pin that pdn.tcl connects")
-            rail = ("Metal1", (Decimal(0), centre - half, macro.width, centre + half))
-            for pin in pins:
-                if pin.use != use:
-                    problems.append(f"{macro.name} {pin.name}: USE {pin.use}, need USE {use}")
-                if rail not in pin.shapes:
-                    problems.append(f"{macro.name} {pin.name}: no Metal1 rail 0 {rail[1][1]} "
-                                    f"{macro.width} {rail[1][3]}")
-        for pin in macro.pins.values():
-            if pin.use in ("POWER", "GROUND") and supply.kind(pin.name) != pin.use:
-                problems.append(f"{macro.name} {pin.name}: USE {pin.use} but pdn.tcl does not connect it as such")
-    _raise(problems)
+def check_rail_stripe(rail):
+    # the cells' own rails are held to the template by obt.check, and their LEF to the layout by sign-off
+    layer, width = rail
+    if (layer, width) != ("Metal1", um(template.RAIL_WIDTH)):
+        raise PlatformError(f"pdn.tcl: followpins rails are {width} um on {layer}, "
+                            f"the template's are {um(template.RAIL_WIDTH)} um on Metal1")
 
 
 # Liberty

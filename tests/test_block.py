@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from obt import block_model, gatelevel, liberty
+from obt import block_model, gatelevel, liberty, platform_check
 from obt.gatelevel import GateLevelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -228,9 +228,8 @@ REPORT = ROOT / "build" / "block" / "central_block.cells.txt"
 
 
 def lef_sizes():
-    text = (ROOT / "views" / "lef" / "obt.lef").read_text()
-    return {name: float(width) * float(height)
-            for name, width, height in re.findall(r"MACRO (\w+).*?SIZE ([\d.]+) BY ([\d.]+) ;", text, re.S)}
+    return {macro.name: float(macro.width * macro.height)
+            for macro in platform_check.macros([platform_check.read_lef(ROOT / "views" / "lef" / "obt.lef")])}
 
 
 def test_area_report_adds_up():

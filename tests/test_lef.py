@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from obt import layers, lef, pcells, template
+from obt import layers, lef, pcells, platform_check, template
 from obt.build import build_cell
 from obt.devices import Canvas
 from obt.kit import kit_root
@@ -117,21 +117,17 @@ def signal_pins(direction):
             if way == direction and port not in lef.SUPPLIES]
 
 
-def lef_pins(text):
+def lef_pins(path):
     """Statements of every pin by (macro, pin): direction and antenna areas."""
     found = {}
-    macro = pin = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["MACRO"]:
-            macro = words[1]
-        elif words[:1] == ["PIN"]:
-            pin = words[1]
-            found[(macro, pin)] = {}
-        elif words[:1] == ["END"] and words[1:] == [pin]:
-            pin = None
-        elif pin and words and words[0] in ("DIRECTION", "ANTENNAGATEAREA", "ANTENNADIFFAREA", "ANTENNAMODEL"):
-            found[(macro, pin)][words[0]] = words[1] if words[0] in ("DIRECTION", "ANTENNAMODEL") else float(words[1])
+    for macro in platform_check.read_lef(path).children("MACRO"):
+        for pin in macro.children("PIN"):
+            statements = found[(macro.name, pin.name)] = {}
+            for statement in pin.statements:
+                if statement.key in ("DIRECTION", "ANTENNAMODEL"):
+                    statements[statement.key] = statement.words[1]
+                elif statement.key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+                    statements[statement.key] = float(statement.words[1])
     return found
 
 
@@ -163,7 +159,7 @@ DRIVES_DIFFUSION_ONLY = pytest.mark.xfail(
                                       if item == ("DFFR_X1", "D") else item
                                       for item in signal_pins("INPUT")])
 def test_committed_input_has_gate_area(cell, pin):
-    statements = lef_pins(LEF.read_text())[(cell, pin)]
+    statements = lef_pins(LEF)[(cell, pin)]
     assert statements["DIRECTION"] == "INPUT"
     assert statements["ANTENNAMODEL"] == "OXIDE1"
     assert statements["ANTENNAGATEAREA"] > 0
@@ -171,13 +167,13 @@ def test_committed_input_has_gate_area(cell, pin):
 
 @pytest.mark.parametrize("cell,pin", signal_pins("OUTPUT"))
 def test_committed_output_has_diffusion_area(cell, pin):
-    statements = lef_pins(LEF.read_text())[(cell, pin)]
+    statements = lef_pins(LEF)[(cell, pin)]
     assert statements["DIRECTION"] == "OUTPUT"
     assert statements["ANTENNADIFFAREA"] > 0
 
 
 def test_input_on_diffusion_only_gets_diffusion_area():
-    statements = lef_pins(LEF.read_text())[("DFFR_X1", "D")]
+    statements = lef_pins(LEF)[("DFFR_X1", "D")]
     assert "ANTENNAGATEAREA" not in statements and "ANTENNAMODEL" not in statements
 
     # the source/drain beside the input gate: 0.34 um x (0.57 + 0.42) um
@@ -185,7 +181,7 @@ def test_input_on_diffusion_only_gets_diffusion_area():
 
 
 def test_supplies_have_no_antenna_areas():
-    pins = lef_pins(LEF.read_text())
+    pins = lef_pins(LEF)
     for cell in pcells.CELLS:
         for supply in lef.SUPPLIES:
             assert set(pins[(cell, supply)]) == {"DIRECTION"}

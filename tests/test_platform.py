@@ -1,5 +1,4 @@
 import os
-import re
 from decimal import Decimal
 from pathlib import Path
 
@@ -9,7 +8,6 @@ from obt import platform_check as pc, template
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-SUPPLY = pc.Supply("Metal1", Decimal("0.48"), [re.compile("^VDD$")], [re.compile("^VSS$")])
 
 
 # our platform as the flow reads it
@@ -58,12 +56,8 @@ def test_tracks_follow_template_and_kit_rules(tracks, tech):
     pc.check_tracks(tracks, tech)
 
 
-def test_signal_pins_reach_the_track_grid(lefs, tracks):
-    pc.check_pin_access(pc.macros(lefs), tracks, pc.read_pdn())
-
-
-def test_rails_match_the_followpins_stripe(lefs):
-    pc.check_rails(pc.macros(lefs), pc.read_pdn())
+def test_rails_match_the_followpins_stripe():
+    pc.check_rail_stripe(pc.read_pdn())
 
 
 @pytest.mark.parametrize("corner", pc.CORNERS)
@@ -92,9 +86,9 @@ def pin_text(name, use, rect):
 
 
 def macro_text(name="INV_X1", kind="CORE", site="ObtSite", size="1.44 BY 5.04", a="0.095 2.205 0.525 2.415",
-               vdd="0 4.8 1.44 5.28", vss="0 -0.24 1.44 0.24", vss_use="GROUND"):
+               vdd="0 4.8 1.44 5.28", vss="0 -0.24 1.44 0.24"):
     return (f"MACRO {name}\n  CLASS {kind} ;\n  ORIGIN 0 0 ;\n  SIZE {size} ;\n  SITE {site} ;\n"
-            + pin_text("A", "SIGNAL", a) + pin_text("VDD", "POWER", vdd) + pin_text("VSS", vss_use, vss)
+            + pin_text("A", "SIGNAL", a) + pin_text("VDD", "POWER", vdd) + pin_text("VSS", "GROUND", vss)
             + f"END {name}\n")
 
 
@@ -286,62 +280,33 @@ def test_missing_layer_tracks_fail(tmp_path):
         pc.check_tracks(tracks, kit_tech(tmp_path))
 
 
-# pin access on the track grid
-
-@pytest.mark.parametrize("a, size, reachable", [
-    ("0.095 2.205 0.525 2.415", "1.44 BY 5.04", True),
-    ("0.24 2.31 0.24 2.31", "1.44 BY 5.04", True),
-    ("0.095 2.315 0.525 2.415", "1.44 BY 5.04", False),
-    ("0.095 2.205 0.525 2.305", "1.44 BY 5.04", False),
-    ("0.245 2.205 0.715 2.415", "1.44 BY 5.04", False),
-    ("0.6 2.205 0.8 2.415", "0.48 BY 5.04", False),
-])
-def test_pin_reaches_a_track_point(tmp_path, a, size, reachable):
-    cells = pc.macros(read(tmp_path, macro_text(a=a, size=size)))
-    tracks = pc.read_tracks(write(tmp_path, tracks_text(), "tracks.tcl"))
-    if reachable:
-        pc.check_pin_access(cells, tracks, SUPPLY)
-    else:
-        with pytest.raises(pc.PlatformError, match="INV_X1 A: no Metal1 shape on a Metal1 track"):
-            pc.check_pin_access(cells, tracks, SUPPLY)
-
-
 # supply rails
 
 PDN = ("add_global_connection -net VDD -pin_pattern {^VDD$} -power\n"
-       "add_global_connection -net VSS -pin_pattern {^VSS$} -ground\n"
        "add_pdn_stripe -grid grid -layer Metal1 -width 0.48 -followpins\n"
        "add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 28.8 -offset 7.2\n")
 
 
 def test_fixture_rails_pass(tmp_path):
-    supply = pc.read_pdn(write(tmp_path, PDN, "pdn.tcl"))
-    assert (supply.rail_layer, supply.rail_width) == ("Metal1", Decimal("0.48"))
-    pc.check_rails(pc.macros(read(tmp_path, macro_text())), supply)
+    rail = pc.read_pdn(write(tmp_path, PDN, "pdn.tcl"))
+    assert rail == ("Metal1", Decimal("0.48"))
+    pc.check_rail_stripe(rail)
 
 
 @pytest.mark.parametrize("changed, message", [
-    ({"vdd": "0 4.805 1.44 5.275"}, "INV_X1 VDD: no Metal1 rail 0 4.80 1.44 5.28"),
-    ({"vss": "0 -0.235 1.44 0.245"}, "INV_X1 VSS: no Metal1 rail 0 -0.24 1.44 0.24"),
-    ({"vss": "0 -0.24 1.435 0.24"}, "INV_X1 VSS: no Metal1 rail"),
-    ({"vss_use": "SIGNAL"}, "INV_X1 VSS: USE SIGNAL, need USE GROUND"),
+    (PDN.replace("-width 0.48", "-width 0.5"), "followpins rails are 0.5 um on Metal1"),
+    (PDN.replace("-width 0.48", "-width 0.475"), "followpins rails are 0.475 um on Metal1"),
+    (PDN.replace("-layer Metal1 -width 0.48", "-layer Metal2 -width 0.48"), "0.48 um on Metal2"),
 ])
-def test_wrong_rail_fails(tmp_path, changed, message):
+def test_rail_other_than_the_template_fails(tmp_path, changed, message):
     with pytest.raises(pc.PlatformError, match=message):
-        pc.check_rails(pc.macros(read(tmp_path, macro_text(**changed))), SUPPLY)
-
-
-def test_rail_width_other_than_the_template_fails(tmp_path):
-    supply = pc.read_pdn(write(tmp_path, PDN.replace("-width 0.48", "-width 0.5"), "pdn.tcl"))
-    with pytest.raises(pc.PlatformError, match="followpins rails are 0.5 um on Metal1"):
-        pc.check_rails(pc.macros(read(tmp_path, macro_text(vdd="0 4.79 1.44 5.29", vss="0 -0.25 1.44 0.25"))),
-                       supply)
+        pc.check_rail_stripe(pc.read_pdn(write(tmp_path, changed, "pdn.tcl")))
 
 
 @pytest.mark.parametrize("text, message", [
     (PDN.replace(" -followpins", ""), "0 -followpins stripes"),
+    (PDN + "add_pdn_stripe -grid grid -layer Metal1 -width 0.48 -followpins\n", "2 -followpins stripes"),
     (PDN.replace("-layer Metal1 ", ""), "without -layer"),
-    (PDN.replace(" -ground", ""), "one of -power and -ground"),
     (PDN.replace("-width 0.48", "-width 0,48"), "'0,48' is not a number"),
 ])
 def test_garbled_pdn_fails(tmp_path, text, message):

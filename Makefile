@@ -34,7 +34,7 @@ bench: cells
 		--kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
 # Liberty at every corner from the extracted netlists, then Verilog from the typical Liberty
-CELLS := INV_X1 XOR2_X1 MUX2_X1 DFFR_X1 TAP INV_X4 BUF_X8 TIEHI TIELO FILL_X1 FILL_X4
+CELLS := INV_X1 XOR2_X1 MUX2_X1 DFFR_X1 TAP INV_X4 BUF_X8 TIEHI TIELO FILL_X1 FILL_X4 SDFFR_X1
 
 lib: cells
 	signoff extract signoff/obt.toml $(CELLS)

@@ -6,6 +6,7 @@ from obt.pcells.buf import Buffer
 from obt.pcells.dffr import Dffr
 from obt.pcells.inv import Inverter
 from obt.pcells.mux2 import Mux2
+from obt.pcells.sdffr import Sdffr
 from obt.pcells.tap import Tap
 from obt.pcells.tie import Tie
 from obt.pcells.xor2 import Xor2
@@ -28,6 +29,11 @@ CELLS = {
     "TIEHI": ("TIE", {"high": True, "wn": 0.42, "wp": 1.12}),
     "TIELO": ("TIE", {"high": False, "wn": 0.74, "wp": 0.42}),
     "BUF_X8": ("BUF", {"fingers_in": 2, "wn_in": 1.0, "wp_in": 1.5, "fingers_out": 6, "wn_out": 1.0, "wp_out": 1.5}),
+    "SDFFR_X1": ("SDFFR", {"wn_branch": 0.74, "wp_branch": 1.12, "wn_select": 0.57, "wp_select": 0.64, "wn_mux": 0.74,
+                           "wp_mux": 1.12, "wn_clock": 0.80, "wp_clock": 1.18, "wn_input": 0.57, "wp_input": 0.42,
+                           "wn_nand": 0.76, "wp_nand": 0.76, "wn_master": 0.42, "wp_master": 0.42, "wn_pass": 0.74,
+                           "wp_pass": 0.74, "wn_slave": 0.42, "wp_slave": 0.42, "wn_hold": 0.42, "wp_hold": 0.42,
+                           "wn_q": 0.74, "wp_q": 1.18, "wn_qn": 0.52, "wp_qn": 0.78}),
 }
 
 
@@ -42,6 +48,7 @@ class ObtLibrary(db.Library):
         self.layout().register_pcell("DFFR", Dffr())
         self.layout().register_pcell("TIE", Tie())
         self.layout().register_pcell("BUF", Buffer())
+        self.layout().register_pcell("SDFFR", Sdffr())
         self.register(LIBRARY)
 
 

@@ -15,9 +15,9 @@ MP18 N10 SN VDD VDD sg13_lv_pmos w=1.12u l=0.13u m=1
 MN19 DM XN VSS VSS sg13_lv_nmos w=0.74u l=0.13u m=1
 MP19 DM XN VDD VDD sg13_lv_pmos w=1.12u l=0.13u m=1
 * clock inverters
-MN0 CN CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u m=1
+MN0 CN CLK VSS VSS sg13_lv_nmos w=1.18u l=0.13u m=1
 MP0 CN CLK VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
-MN1 CP CN VSS VSS sg13_lv_nmos w=0.80u l=0.13u m=1
+MN1 CP CN VSS VSS sg13_lv_nmos w=1.18u l=0.13u m=1
 MP1 CP CN VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
 * input gate, open while CLK is low
 MN2 DM CN M VSS sg13_lv_nmos w=0.57u l=0.13u m=1
@@ -32,20 +32,20 @@ MN6 N2 MB VSS VSS sg13_lv_nmos w=0.42u l=0.13u m=1
 MP5 M CN N3 VDD sg13_lv_pmos w=0.42u l=0.13u m=1
 MP6 N3 MB VDD VDD sg13_lv_pmos w=0.42u l=0.13u m=1
 * slave gate, open while CLK is high
-MN7 MB CP S VSS sg13_lv_nmos w=0.74u l=0.13u m=1
-MP7 MB CN S VDD sg13_lv_pmos w=0.74u l=0.13u m=1
+MN7 MB CP S VSS sg13_lv_nmos w=1.30u l=0.13u m=1
+MP7 MB CN S VDD sg13_lv_pmos w=1.18u l=0.13u m=1
 * slave: T = !S, S = !(T & RN) fed back while CLK is low
-MN8 T S VSS VSS sg13_lv_nmos w=0.42u l=0.13u m=1
-MP8 T S VDD VDD sg13_lv_pmos w=0.42u l=0.13u m=1
-MN9 S CN N4 VSS sg13_lv_nmos w=0.42u l=0.13u m=1
-MN10 N4 T N5 VSS sg13_lv_nmos w=0.42u l=0.13u m=1
-MN11 N5 RN VSS VSS sg13_lv_nmos w=0.42u l=0.13u m=1
-MP9 S CP N6 VDD sg13_lv_pmos w=0.42u l=0.13u m=1
-MP10 N6 T VDD VDD sg13_lv_pmos w=0.42u l=0.13u m=1
-MP11 N6 RN VDD VDD sg13_lv_pmos w=0.42u l=0.13u m=1
+MN8 T S VSS VSS sg13_lv_nmos w=1.18u l=0.13u m=1
+MP8 T S VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
+MN9 S CN N4 VSS sg13_lv_nmos w=0.30u l=0.13u m=1
+MN10 N4 T N5 VSS sg13_lv_nmos w=0.30u l=0.13u m=1
+MN11 N5 RN VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=1
+MP9 S CP N6 VDD sg13_lv_pmos w=0.60u l=0.13u m=1
+MP10 N6 T VDD VDD sg13_lv_pmos w=0.60u l=0.13u m=1
+MP11 N6 RN VDD VDD sg13_lv_pmos w=0.60u l=0.13u m=1
 * outputs
-MN12 Q S VSS VSS sg13_lv_nmos w=0.74u l=0.13u m=1
-MP12 Q S VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
-MN13 QN T VSS VSS sg13_lv_nmos w=0.52u l=0.13u m=1
-MP13 QN T VDD VDD sg13_lv_pmos w=0.78u l=0.13u m=1
+MN12 Q S VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=1
+MP12 Q S VDD VDD sg13_lv_pmos w=0.80u l=0.13u m=1
+MN13 QN T VSS VSS sg13_lv_nmos w=1.50u l=0.13u m=1
+MP13 QN T VDD VDD sg13_lv_pmos w=1.94u l=0.13u m=1
 .ENDS

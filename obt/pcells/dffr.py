@@ -10,15 +10,15 @@ from obt.devices import C, Canvas, CellPCell, G, Placement, drawing_faults
 
 # role: NMOS and PMOS width parameters, schematic devices, default widths (um)
 ROLES = {
-    "clock": ("wn_clock", "wp_clock", "MN0 MN1 / MP0 MP1", 0.80, 1.18),
+    "clock": ("wn_clock", "wp_clock", "MN0 MN1 / MP0 MP1", 1.18, 1.18),
     "input": ("wn_input", "wp_input", "MN2 / MP2", 0.57, 0.42),
     "nand": ("wn_nand", "wp_nand", "MN3 MN4 / MP3 MP4", 0.76, 0.76),
     "master": ("wn_master", "wp_master", "MN5 MN6 / MP5 MP6", 0.42, 0.42),
-    "pass": ("wn_pass", "wp_pass", "MN7 / MP7", 0.74, 0.74),
-    "slave": ("wn_slave", "wp_slave", "MN8 / MP8", 0.42, 0.42),
-    "hold": ("wn_hold", "wp_hold", "MN9 MN10 MN11 / MP9 MP10 MP11", 0.42, 0.42),
-    "q": ("wn_q", "wp_q", "MN12 / MP12", 0.74, 1.18),
-    "qn": ("wn_qn", "wp_qn", "MN13 / MP13", 0.52, 0.78),
+    "pass": ("wn_pass", "wp_pass", "MN7 / MP7", 1.30, 1.18),
+    "slave": ("wn_slave", "wp_slave", "MN8 / MP8", 1.18, 1.18),
+    "hold": ("wn_hold", "wp_hold", "MN9 MN10 MN11 / MP9 MP10 MP11", 0.30, 0.60),
+    "q": ("wn_q", "wp_q", "MN12 / MP12", 0.50, 0.80),
+    "qn": ("wn_qn", "wp_qn", "MN13 / MP13", 1.50, 1.94),
 }
 
 

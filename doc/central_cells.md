@@ -10,21 +10,21 @@ RN low pulls MB high in the master and S high in the slave NAND, so Q = 0 and QN
 
 | role | devices | NMOS (um) | PMOS (um) | function |
 |---|---|---|---|---|
-| clock | MN0 MP0, MN1 MP1 | 0.80 | 1.18 | CN = !CLK, CP = !CN |
+| clock | MN0 MP0, MN1 MP1 | 1.18 | 1.18 | CN = !CLK, CP = !CN |
 | input | MN2 MP2 | 0.57 | 0.42 | D to M, open while CLK is low |
 | nand | MN3 MN4 MP3 MP4 | 0.76 | 0.76 | MB = !(M & RN) |
 | master | MN5 MN6 MP5 MP6 | 0.42 | 0.42 | M = !MB while CLK is high |
-| pass | MN7 MP7 | 0.74 | 0.74 | MB to S, open while CLK is high |
-| slave | MN8 MP8 | 0.42 | 0.42 | T = !S |
-| hold | MN9 to MN11, MP9 to MP11 | 0.42 | 0.42 | S = !(T & RN) while CLK is low |
-| q | MN12 MP12 | 0.74 | 1.18 | Q = !S |
-| qn | MN13 MP13 | 0.52 | 0.78 | QN = !T |
+| pass | MN7 MP7 | 1.30 | 1.18 | MB to S, open while CLK is high |
+| slave | MN8 MP8 | 1.18 | 1.18 | T = !S |
+| hold | MN9 to MN11, MP9 to MP11 | 0.30 | 0.60 | S = !(T & RN) while CLK is low |
+| q | MN12 MP12 | 0.50 | 0.80 | Q = !S |
+| qn | MN13 MP13 | 1.50 | 1.94 | QN = !T |
 
 The roles are those of the PCell's width parameters, so one width serves every device of a role.
 
 The flop is fast on this path because D meets no input stage. The master only needs its NAND to settle, and the input gate closes one to two inverter delays after CLK rises, so a D edge shortly before the clock edge is still passed on. On the output side, Q is taken from S through a single inverter, where the kit's flop buffers its slave node through two.
 
-The price is paid in two places. The D pin is the master node behind a transmission gate, so the MUX2_X1 that drives it sees about 7 fF in the extracted cell while CLK is low, against 1.5 to 1.8 fF for the kit's D pin in its Liberty. The clock nets run the length of the cell on two tracks each, and the extraction puts 5.5 fF of wiring on CN and 3.8 fF on CP. That is why the clock inverters are the widest devices of the flop. Note that the setup of a rising D is close to zero, so its hold time is positive. The characteriser gives it on the extracted cell: with 96.6 ps on D and CLK, a rising D must stay 27 ps after the clock edge at the typical corner, 47 ps at the slow and 17 ps at the fast corner (falling D: −12, −13 and −7 ps, from `views/lib` as characterised in 49fdfed). The central block's sign-off holds every flop-to-flop path to these in its slack check.
+The price is paid in two places. The D pin is the master node behind a transmission gate, so the MUX2_X1 that drives it sees about 7 fF in the extracted cell while CLK is low, against 1.5 to 1.8 fF for the kit's D pin in its Liberty. The clock nets run the length of the cell on two tracks each, and the extraction puts 5.5 fF of wiring on CN and 3.8 fF on CP. That is why the clock inverters are among the widest devices of the flop, with the slave and QN inverters. Note that the setup of a rising D is close to zero, so its hold time is positive. The characteriser gives it on the extracted cell: with 96.6 ps on D and CLK, a rising D must stay 27 ps after the clock edge at the typical corner, 47 ps at the slow and 17 ps at the fast corner (falling D: −12, −13 and −7 ps, from `views/lib` as characterised in 49fdfed). The central block's sign-off holds every flop-to-flop path to these in its slack check.
 
 ## MUX2_X1
 

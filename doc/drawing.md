@@ -37,6 +37,7 @@ The free Metal1 tracks between the devices carry the horizontal wires, and the s
 | TIELO | 3 | supply contact, gate, split drain contact | PMOS drain strapped to the gate's pad on track 5 (X), NMOS drain is LO on track 4 |
 | FILL_X1 | 1 | none | row base only, drawn by the TAP PCell and equal to TAP |
 | FILL_X4 | 4 | none | row base only, drawn by the TAP PCell |
+| SDFFR_X1 | 35 | MUX2_X1's multiplexer mirrored, then DFFR_X1's columns | D, SI and SE are MUX2_X1's A0, A1 and S; the multiplexer's output reaches the flop's D over a Metal2 jumper |
 
 The row is 1.26 um taller than the kit's, so the drives of the core take fewer, wider fingers than the kit's cells, and each lands at or under 0.9 of its width bar where a site can be saved:
 
@@ -47,6 +48,7 @@ The row is 1.26 um taller than the kit's, so the drives of the core take fewer, 
 | TIEHI, TIELO | 1.44 | 1.92 | 0.75 | two devices against the kit's four |
 | FILL_X1 | 0.48 | 0.48 | 1.00 | one site, the least a cell can be |
 | FILL_X4 | 1.92 | 1.92 | 1.00 | four sites, as its name says |
+| SDFFR_X1 | 16.80 | 18.24 | 0.92 | 40 devices against sg13g2_sdfrbp_1's 46 |
 
 FILL_X1 comes out equal to TAP, shape for shape (`tests/test_pcell_limits.py`). Both names are kept, because the flow places them by different rules: TAP ends every row, and FILL_X4 and FILL_X1 fill the gaps that placement leaves.
 
@@ -55,6 +57,8 @@ The tie cells put no gate on a rail. In TIEHI a diode-connected NMOS holds X nea
 In MUX2_X1 the two branch columns next to the supply contacts carry SN on the NMOS and S on the PMOS, then S on the NMOS and SN on the PMOS. SN goes from the left NMOS gate to the right PMOS gate as a poly bar on the middle track, and S goes from the left PMOS pad to the right NMOS pad in Metal1 over it. XN leaves the branches on a low and a high bar, which meet at the output gate, so the select nets can reach the branches from the select inverter on the right.
 
 DFFR_X1 has four clocked stages, so CN and CP must reach split columns all along the cell. CN runs on tracks 4 and 7 and CP on tracks 5 and 6, and the nets whose NMOS and PMOS contacts share a column (D, M, MB) cross these four tracks in poly. Such a crossing is a bridge: a poly strip between two poly contacts, placed in a diffusion break, whose Metal1 covers reach over to the contact straps on tracks 3 and 8. The PCell refuses widths that its routing cannot take, so each width parameter has a range (for example 0.30 to 0.76 um for the NAND), and a width change inside the ranges keeps the cell at 25 sites.
+
+SDFFR_X1 is not drawn again. Its PCell draws MUX2_X1's multiplexer and DFFR_X1's flop with their own drawing functions, mirrors the multiplexer so that its output sits at its right end, and places the flop beside it. DFFR_X1's D pin and the multiplexer's Y pin are dropped and joined by two Via1 and a Metal2 jumper of 2.4 um on track 4 (y = 1.89 um), from x = 4.56 to 6.96 um. The jumper is there because the flop's clock inverters, which sit between the two, leave nothing free for a net to cross. The CP output column joins its NMOS and PMOS drains in Metal1, so it blocks every track, and the two inverters' gates are poly strips from rail to rail, so no poly path passes either. Moving the multiplexer to the right of the clock inverters does not help either, because CN and CP would then cross it on tracks 4, 5 and 7 and leave it only tracks 3 and 8 and the poly between them. Both ends of the jumper sit on Metal2 tracks and the LEF gives it as an obstruction on Metal2 and Via1. The router therefore cannot take Metal2 through the cell on the six tracks from x = 4.56 to 6.96 um below y = 2 um, and it reaches CLK from above. `tests/test_sdffr.py` holds the flop part equal to DFFR_X1 shape for shape, and sign-off plants both parts' layout faults in SDFFR_X1 as well (`dffr_reset_contact_scan` and `mux2_inputs_swapped_scan`).
 
 Note that Q's PMOS drain reaches the Q pin through about ten squares of poly and two poly contacts. The extraction that sign-off uses has no wire resistance, so no figure includes this.
 
@@ -72,15 +76,18 @@ The LEF writer (`python -m obt.lef`) gives every input pin the gate area that it
 | MUX2_X1 | S | 0.3991 | |
 | MUX2_X1 | Y | | 0.6324 |
 | DFFR_X1 | D | | 0.3366 |
-| DFFR_X1 | CLK | 0.2574 | |
-| DFFR_X1 | RN | 0.3068 | |
-| DFFR_X1 | Q | | 0.6528 |
-| DFFR_X1 | QN | | 0.442 |
+| DFFR_X1 | CLK | 0.3068 | |
+| DFFR_X1 | RN | 0.3146 | |
+| DFFR_X1 | Q | | 0.442 |
+| DFFR_X1 | QN | | 1.1696 |
 | INV_X4 | A | 0.975 | |
 | INV_X4 | Y | | 1.8 |
 | BUF_X8 | A | 0.65 | |
 | BUF_X8 | Y | | 2.85 |
 | TIEHI | HI | | 0.3808 |
 | TIELO | LO | | 0.2516 |
+| SDFFR_X1 | D, SI | 0.2418 each | |
+| SDFFR_X1 | SE | 0.3991 | |
+| SDFFR_X1 | CLK, RN, Q, QN | as DFFR_X1 | |
 
 For INV_X1 the figures follow from its drawing: its gate area is 0.13 × (0.74 + 1.12) = 0.2418 um², and each drain runs 0.34 um from the gate edge (Cnt.f 0.11, Cnt.a 0.16 and Cnt.c 0.07), so its diffusion is 0.34 × 1.86 = 0.6324 um², both as the kit's sg13g2_inv_1. `tests/test_lef.py` makes that calculation, compares every gate area with the schematic's W × L, and reads the areas back through OpenROAD.

@@ -24,7 +24,7 @@ OUTPUT_SHARE = 0.02
 BALANCE_SHARE = 1e-3
 
 # the characteriser's step for setting a flop's state
-STATE_STEP = 20 * PICO
+STATE_STEP = 100 * PICO
 
 
 class LeakageError(Exception):

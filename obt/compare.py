@@ -66,6 +66,9 @@ PAIRS = (
     Pair("TIELO", "sg13g2_tielo", {"LO": "L_LO"}),
     Pair("FILL_X1", "sg13g2_fill_1", area_only=True),
     Pair("FILL_X4", "sg13g2_fill_4", area_only=True),
+    Pair("SDFFR_X1", "sg13g2_sdfrbp_1",
+         {"D": "D", "SI": "SCD", "SE": "SCE", "CLK": "CLK", "RN": "RESET_B", "Q": "Q", "QN": "Q_N"},
+         checks=(("D", "CLK"), ("SI", "CLK"), ("SE", "CLK"))),
 )
 
 

@@ -54,6 +54,15 @@ always @(posedge CLK or negedge RN)
 
 assign Q = state;
 assign QN = ~state;""", registers=("state",)),
+    "SDFFR_X1": Model(("D", "SI", "SE", "CLK", "RN"), ("Q", "QN"), """\
+always @(posedge CLK or negedge RN)
+  if (!RN)
+    state <= 1'b0;
+  else
+    state <= SE ? SI : D;
+
+assign Q = state;
+assign QN = ~state;""", registers=("state",)),
 }
 
 
@@ -140,16 +149,53 @@ def pin_names(expression):
     return set(re.findall(r"[A-Za-z_]\w*", expression))
 
 
+SCAN_STATE = re.compile(r"\(\s*(\w+)\s*&\s*!\s*(\w+)\s*\)\s*\|\s*\(\s*(\w+)\s*&\s*(\w+)\s*\)")
+
+
+def data_pins(cell, ff, model):
+    """The pins that next_state reads: a data pin, or D, SI and SE of '(D&!SE)|(SI&SE)'."""
+    data = ff.attributes.get("next_state", "").replace(" ", "")
+    if data in model.inputs:
+        return (data,)
+    match = SCAN_STATE.fullmatch(data)
+    if match and match.group(2) == match.group(4):
+        data, scan_data, scan_enable = match.group(1, 3, 2)
+        if {data, scan_data, scan_enable} <= set(model.inputs):
+            return data, scan_data, scan_enable
+    raise LibertyError(f"{cell.library.path}: {cell.name} ff next_state {data!r}: only a data pin or a scan "
+                       "multiplexer '(D&!SE)|(SI&SE)' is handled")
+
+
 def flop_pins(cell, ff, model):
-    """Clock, data and clear pin of a flip-flop with a rising clock and a low-active clear."""
-    clock, data, clear = (ff.attributes.get(key, "") for key in ("clocked_on", "next_state", "clear"))
-    if clock not in model.inputs or data not in model.inputs:
-        raise LibertyError(f"{cell.library.path}: {cell.name} ff clocked_on {clock!r}, next_state {data!r}: "
-                           "only a rising clock pin and a data pin are handled")
+    """Clock, data pins and clear pin of a flip-flop with a rising clock and a low-active clear."""
+    clock, clear = (ff.attributes.get(key, "") for key in ("clocked_on", "clear"))
+    if clock not in model.inputs:
+        raise LibertyError(f"{cell.library.path}: {cell.name} ff clocked_on {clock!r}: only a rising clock pin "
+                           "is handled")
+    data = data_pins(cell, ff, model)
     if "preset" in ff.attributes or not (clear.startswith("!") and clear[1:] in model.inputs):
         raise LibertyError(f"{cell.library.path}: {cell.name} ff clear {clear!r}: only a low-active clear "
                            "without preset is handled")
     return clock, data, clear[1:]
+
+
+def check_condition(cell, pin, clock):
+    """The Verilog condition of a pin's setup and hold from their Liberty 'when', or None.
+
+    Setup and hold must carry one condition between them, a pin or its inverse."""
+    found = {timing.attributes.get("when") for kind in ("setup_rising", "hold_rising")
+             for timing in cell.arcs(pin, clock, kind)}
+    if len(found) != 1:
+        raise LibertyError(f"{cell.library.path}: {cell.name} setup and hold of {pin} differ in their when: "
+                           f"{', '.join(sorted(str(when) for when in found))}")
+    condition = found.pop()
+    if condition is None:
+        return None
+    condition = condition.replace(" ", "")
+    if not re.fullmatch(r"!?[A-Za-z_]\w*", condition) or condition.lstrip("!") not in cell.pins:
+        raise LibertyError(f"{cell.library.path}: {cell.name} setup of {pin} when {condition!r}: only one pin "
+                           "or its inverse is handled")
+    return condition
 
 
 def specify(cell, model):
@@ -181,7 +227,8 @@ def specify(cell, model):
             used.append(ff)
         rise = cell.worst(output, clock, "rising_edge", "cell_rise")
         fall = cell.worst(output, clock, "rising_edge", "cell_fall")
-        paths.append(f"(posedge {clock} => ({output} {'-' if inverted else '+'}: {data})) = ({ns(rise)}, {ns(fall)});")
+        sense = "-" if inverted else "+"
+        paths.append(f"(posedge {clock} => ({output} {sense}: {data[0]})) = ({ns(rise)}, {ns(fall)});")
 
         # the clear drives the inverted output high, which the Liberty calls a preset arc
         if inverted:
@@ -195,10 +242,13 @@ def specify(cell, model):
     checks, widths = [], []
     for ff in used:
         clock, data, reset = flop_pins(cell, ff, model)
-        for edge in ("rise", "fall"):
-            setup = cell.worst(data, clock, "setup_rising", f"{edge}_constraint")
-            hold = cell.worst(data, clock, "hold_rising", f"{edge}_constraint")
-            checks.append(f"$setuphold(posedge {clock}, {EDGES[edge]} {data}, {ns(setup)}, {ns(hold)});")
+        for pin in data:
+            condition = check_condition(cell, pin, clock)
+            reference = f"posedge {clock}" + (f" &&& {condition}" if condition else "")
+            for edge in ("rise", "fall"):
+                setup = cell.worst(pin, clock, "setup_rising", f"{edge}_constraint")
+                hold = cell.worst(pin, clock, "hold_rising", f"{edge}_constraint")
+                checks.append(f"$setuphold({reference}, {EDGES[edge]} {pin}, {ns(setup)}, {ns(hold)});")
         recovery = cell.worst(reset, clock, "recovery_rising", "rise_constraint")
         removal = cell.worst(reset, clock, "removal_rising", "rise_constraint")
         checks.append(f"$recrem(posedge {reset}, posedge {clock}, {ns(recovery)}, {ns(removal)});")

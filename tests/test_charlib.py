@@ -157,7 +157,7 @@ def test_table_search_counts_every_trial():
     measure.constraint_trial = fake
     try:
         corner = spice.Corner("typ", "tt", 1.2, 25, "typ", "typ", "typ")
-        table = measure.search_table(Trials(), "DFFR_X1", corner, "setup_rise")
+        table, _ = measure.search_table(Trials(), "DFFR_X1", corner, "setup_rise")
     finally:
         measure.constraint_trial = original
     for row, expected in zip(table, truth):
@@ -342,9 +342,9 @@ def fake_result(task):
     function = task.function
     if function is measure.leakage_run:
         return [(state, 1e-10) for state in cell.states()]
-    if function is measure.pin_run:
-        return {"rise_charge": [3e-15] * 7, "fall_charge": [3e-15] * 7, "rise_energy": row, "fall_energy": row,
-                "passive": True}
+    if function is measure.pin_runs:
+        return [{"rise_charge": 3e-15, "fall_charge": 3e-15, "rise_energy": row, "fall_energy": row, "passive": True}
+                for _ in task.arguments[5]]
     if function is measure.combinational_row:
         pin, output, state = task.arguments[4:7]
         rising = cell.evaluate({**state, pin: 1})[output] > cell.evaluate({**state, pin: 0})[output]
@@ -356,9 +356,11 @@ def fake_result(task):
     if function is measure.clear_row:
         return {kind: row for kind in tasks.TABLE_KINDS}
     if function is measure.constraint_table:
-        return {"table": [[0.05] * 5 for _ in range(5)], "runs": 100, "points": 25}
-    if function is measure.pulse_row:
-        return {"row": [0.1] * 5, "runs": 20, "points": 5}
+        group = task.arguments[4]
+        return {"tables": {(pin, kind, side): [[0.05] * 5 for _ in range(5)] for pin, kind, side, _, _ in group},
+                "runs": 100 * len(group), "points": 25 * len(group)}
+    if function is measure.pulse_rows:
+        return {"rows": [[0.1] * 5 for _ in task.arguments[5]], "runs": 20, "points": 5 * len(task.arguments[5])}
     raise AssertionError(function)
 
 
@@ -442,10 +444,10 @@ def flop_results(planned, clear_delays, pulses, charges):
         if task.function is measure.clear_row:
             number = task.key[1]
             result = {kind: [clear_delays[number]] * 7 for kind in tasks.TABLE_KINDS}
-        if task.function is measure.pulse_row and task.key[1] == "clear_low":
-            result = {"row": [pulses[task.key[2]]] * 5, "runs": 20, "points": 5}
-        if task.function is measure.pin_run and task.key[1] == "D":
-            result = dict(result, rise_charge=[charges[task.key[2] % 2]] * 7)
+        if task.function is measure.pulse_rows and task.key[1] == "clear_low":
+            result = {"rows": [[pulse] * 5 for pulse in pulses], "runs": 80, "points": 20}
+        if task.function is measure.pin_runs and task.key[1] == "D":
+            result = [dict(result[0], rise_charge=charges[task.key[2] % 2])]
         results.append(result)
     return results
 

@@ -34,10 +34,9 @@ def test_pin_capacitance_against_gate_area(typical, inverter, tmp_path):
     # A drives 0.74 + 1.12 um of gate at 0.13 um; switching adds the Miller share of the overlap
     hand = oxide_capacitance() * gate_area((ROOT / "cells/INV_X1.cdl").read_text(), "A")
     assert 3.5e-15 < hand < 4.0e-15
-    run = measure.pin_run("INV_X1", typical, inverter, tmp_path / "pin", "A", {})
-    column = SLEWS_NS.index(0.0966)
+    run, = measure.pin_runs("INV_X1", typical, inverter, tmp_path / "pin", "A", [{}])
     for edge in ("rise", "fall"):
-        ratio = run[f"{edge}_charge"][column] / hand
+        ratio = run[f"{edge}_charge"] / hand
         assert 0.6 < ratio < 1.2, f"{edge}: {ratio:.3f}"
 
 

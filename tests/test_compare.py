@@ -334,10 +334,13 @@ def test_kit_inv_1_at_fanout_four():
 
 # committed like-for-like leakage
 
-def test_committed_like_for_like_repeats_our_liberty():
-    """Our side of the bench's results against our Liberty, which holds the same definition; a bench run
-    older than the Liberty shows here."""
-    results = compare.add_like(compare.compare(str(ROOT / compare.OURS), compare.KIT), ROOT / compare.LIKE)
+# SDFFR_X1 joins the committed Liberty and the committed bench run together, once its layout is extracted
+COMMITTED_PAIRS = tuple(pair for pair in compare.PAIRS if pair.ours != "SDFFR_X1")
+
+
+def like_for_like_against_liberty(pairs):
+    results = compare.add_like(compare.compare(str(ROOT / compare.OURS), compare.KIT, pairs=pairs),
+                               ROOT / compare.LIKE, pairs)
     checked = 0
     for result in results:
         shipped = {figure.cell: figure.ours for figure in result.leakages}
@@ -345,4 +348,24 @@ def test_committed_like_for_like_repeats_our_liberty():
             if figure.labels == (compare.PARTS[-1][1],):
                 assert figure.ours == pytest.approx(shipped[figure.cell], rel=1e-3), (result.name, figure.cell)
                 checked += 1
-    assert checked == len(compare.CORNERS) * sum(not pair.area_only for pair in compare.PAIRS)
+    assert checked == len(compare.CORNERS) * sum(not pair.area_only for pair in pairs)
+
+
+def test_committed_like_for_like_repeats_our_liberty():
+    """Our side of the bench's results against our Liberty, which holds the same definition; a bench run
+    older than the Liberty shows here."""
+    like_for_like_against_liberty(COMMITTED_PAIRS)
+
+
+@pytest.mark.xfail(strict=True, reason="views/lib and runs/leakage.csv hold no SDFFR_X1 until its extracted "
+                                       "netlist is characterised and benches/leakage.py runs again")
+def test_committed_views_hold_every_pair():
+    like_for_like_against_liberty(compare.PAIRS)
+
+
+def test_scan_flop_pair_maps_every_kit_pin():
+    kit = Library(KIT_TYP)
+    pair = next(pair for pair in compare.PAIRS if pair.ours == "SDFFR_X1")
+    assert set(compare.signal_pins(kit, pair.kit)) == set(pair.pins.values())
+    assert set(pair.pins) == set(CELLS["SDFFR_X1"].inputs) | set(CELLS["SDFFR_X1"].outputs)
+    assert {data for data, _ in pair.checks} == {"D", "SI", "SE"}

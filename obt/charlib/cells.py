@@ -16,6 +16,25 @@ class Flop:
     clear: str
     q: str
     qn: str
+    scan_data: str | None = None
+    scan_enable: str | None = None
+
+    @property
+    def next_state(self):
+        if self.scan_enable:
+            return f"({self.data}&!{self.scan_enable})|({self.scan_data}&{self.scan_enable})"
+        return self.data
+
+    @property
+    def selects(self):
+        """The pins ahead of the flop core: the data pin and, in a scan flop, scan data and scan enable."""
+        return tuple(pin for pin in (self.data, self.scan_data, self.scan_enable) if pin)
+
+    def selected(self, state):
+        """The level that the flop core takes at the clock edge."""
+        if self.scan_enable and state[self.scan_enable]:
+            return state[self.scan_data]
+        return state[self.data]
 
 
 @dataclass(frozen=True)
@@ -73,6 +92,8 @@ CELLS = {
                     {"Y": ("((A0&!S)|(A1&S))", lambda s: s["A1"] if s["S"] else s["A0"])}),
     "DFFR_X1": Cell("DFFR_X1", ("D", "CLK", "RN"), {"Q": ("IQ", None), "QN": ("IQN", None)},
                     flop=Flop("CLK", "D", "RN", "Q", "QN")),
+    "SDFFR_X1": Cell("SDFFR_X1", ("D", "SI", "SE", "CLK", "RN"), {"Q": ("IQ", None), "QN": ("IQN", None)},
+                     flop=Flop("CLK", "D", "RN", "Q", "QN", scan_data="SI", scan_enable="SE")),
     "TAP": Cell("TAP", ()),
     "INV_X4": Cell("INV_X4", ("A",), {"Y": ("!A", lambda s: 1 - s["A"])}, drive=4),
     "BUF_X8": Cell("BUF_X8", ("A",), {"Y": ("A", lambda s: s["A"])}, drive=8),

@@ -1,5 +1,6 @@
 """Transient runs of the characteriser: each function is one task of the pool and returns plain numbers."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -203,7 +204,8 @@ def flop_setup(cell, state, under_test, vdd):
     """Edges that bring a flop to state (its inputs and stored bit IQ) by PRESET_END, the pin under test low.
 
     RN rises at 0.2 ns unless it stays low, a stored one is clocked in at 0.5 ns, CLK goes to its level
-    at 1.2 ns (capturing the stored bit again) and D at 1.5 ns."""
+    at 1.2 ns (capturing the stored bit again) and D, SI and SE at 1.5 ns. SE stays low until then, so D
+    carries the stored bit."""
     flop = cell.flop
     edges = {pin: [] for pin in cell.inputs}
     target = {pin: (0 if pin == under_test else state[pin]) for pin in cell.inputs}
@@ -212,15 +214,15 @@ def flop_setup(cell, state, under_test, vdd):
         raise ValueError("a stored one needs RN high")
     if target[flop.clear]:
         edges[flop.clear].append((0.2 * NS, vdd, FAST_RAMP))
-    initial_d = vdd if stored else 0.0
+    initial = {pin: 0.0 for pin in cell.inputs}
+    initial[flop.data] = vdd if stored else 0.0
     if stored:
         edges[flop.clock] += [(0.5 * NS, vdd, FAST_RAMP), (0.9 * NS, 0.0, FAST_RAMP)]
     if target[flop.clock]:
         edges[flop.clock].append((1.2 * NS, vdd, FAST_RAMP))
-    if level(target[flop.data], vdd) != initial_d:
-        edges[flop.data].append((1.5 * NS, level(target[flop.data], vdd), FAST_RAMP))
-    initial = {pin: 0.0 for pin in cell.inputs}
-    initial[flop.data] = initial_d
+    for pin in flop.selects:
+        if level(target[pin], vdd) != initial[pin]:
+            edges[pin].append((1.5 * NS, level(target[pin], vdd), FAST_RAMP))
     return initial, edges
 
 
@@ -239,35 +241,49 @@ STORED = {}
 
 def stored_state(cell, corner, netlist, folder, state):
     """Node voltages of one copy that holds state, by name inside the copy."""
-    key = (cell.name, corner.name, tuple(sorted(state.items())))
-    if key in STORED:
-        return STORED[key]
-    vdd = corner.vdd
-    where = (cell.name, "state", corner.name, f"{state}")
-    initial, edges = flop_setup(cell, state, None, vdd)
-    bench = Bench(cell, corner, netlist)
-    bench.add({p: flop_waveform(initial, edges, p) for p in cell.inputs}, cell.loads[0] * PF, own=True)
-    bench.run(folder, f"{cell.name} state {state} at {corner.name}", PRESET_END + 1 * NS, 100 * PS, where,
-              extra=["wrnodev nodes.txt"])
-    for pin, bit in cell.evaluate(state).items():
-        time, values = bench.output(0, pin)
-        if abs(values[-1] - level(bit, vdd)) > SETTLE_SHARE * vdd:
-            raise CharError(*where, f"{pin} is not at its level")
-    try:
-        lines = (Path(folder) / "nodes.txt").read_text().splitlines()
-    except OSError:
-        raise CharError(*where, "ngspice wrote no node voltages") from None
-    nodes = {}
-    for line in lines:
-        match = re.match(r"^\.ic\s+v\(x0\.([^)]+)\)\s*=\s*(\S+)", line.strip(), re.I)
-        if match:
-            nodes[match.group(1)] = float(match.group(2))
-    if not nodes:
-        raise CharError(*where, "no inner node voltages to seed the operating point")
-    for pin, bit in cell.evaluate(state).items():
-        nodes[f"@{pin}"] = level(bit, vdd)
-    STORED[key] = nodes
-    return nodes
+    return stored_states(cell, corner, netlist, folder, [state])[0]
+
+
+def stored_states(cell, corner, netlist, folder, states):
+    """Node voltages of a copy in each state, from one transient of a copy for each state not yet set."""
+    keys = [(cell.name, corner.name, tuple(sorted(state.items()))) for state in states]
+    missing = [state for key, state in zip(keys, states) if key not in STORED]
+    if missing:
+        vdd = corner.vdd
+        where = (cell.name, "state", corner.name, f"{missing[0]}" if len(missing) == 1 else f"{len(missing)} states")
+        bench = Bench(cell, corner, netlist)
+        for state in missing:
+            initial, edges = flop_setup(cell, state, None, vdd)
+            bench.add({p: flop_waveform(initial, edges, p) for p in cell.inputs}, cell.loads[0] * PF, own=True)
+        bench.run(folder, f"{cell.name} states at {corner.name}", PRESET_END + 1 * NS, 100 * PS, where,
+                  extra=["wrnodev nodes.txt"])
+        try:
+            lines = (Path(folder) / "nodes.txt").read_text().splitlines()
+        except OSError:
+            raise CharError(*where, "ngspice wrote no node voltages") from None
+        nodes = [{} for _ in missing]
+        for line in lines:
+            match = re.match(r"^\.ic\s+v\(x(\d+)\.([^)]+)\)\s*=\s*(\S+)", line.strip(), re.I)
+            if match:
+                nodes[int(match.group(1))][match.group(2)] = float(match.group(3))
+        for k, state in enumerate(missing):
+            for pin, bit in cell.evaluate(state).items():
+                time, values = bench.output(k, pin)
+                if abs(values[-1] - level(bit, vdd)) > SETTLE_SHARE * vdd:
+                    raise CharError(*where, f"state {state}: {pin} is not at its level")
+                nodes[k][f"@{pin}"] = level(bit, vdd)
+            if len(nodes[k]) == len(cell.outputs):
+                raise CharError(*where, f"state {state}: no inner node voltages to seed the operating point")
+            STORED[(cell.name, corner.name, tuple(sorted(state.items())))] = nodes[k]
+    return [STORED[key] for key in keys]
+
+
+def core_state(flop, state):
+    """A state for the flop core. A scan flop's SE selects D and SI holds the other level, so that a wrong
+    selection shows in the output."""
+    if not flop.scan_enable:
+        return dict(state)
+    return {flop.scan_enable: 0, flop.scan_data: 1 - state[flop.data], **state}
 
 
 def seeded(cell, corner, netlist, folder, state):
@@ -288,7 +304,7 @@ def clock_row(cell_name, corner, netlist, folder, slew_ns):
     where = (cell.name, f"{flop.clock}->{flop.q},{flop.qn}", corner.name, f"slew {slew_ns} ns")
     window = settle_time(loads, ramp, cell)
     initial, seed = seeded(cell, corner, netlist, Path(folder) / "state",
-                           {flop.clear: 1, flop.data: 1, flop.clock: 0, "IQ": 0})
+                           core_state(flop, {flop.clear: 1, flop.data: 1, flop.clock: 0, "IQ": 0}))
     t_rise1 = READY + ramp / 2
     t_fall1 = t_rise1 + ramp / 2 + window + ramp / 2
     t_data0 = t_fall1 + ramp / 2 + 0.3 * NS
@@ -296,11 +312,10 @@ def clock_row(cell_name, corner, netlist, folder, slew_ns):
     stop = t_rise2 + ramp / 2 + window
 
     bench = Bench(cell, corner, netlist)
-    inputs = {
-        flop.clear: dc(initial[flop.clear]),
-        flop.data: spice.pwl(initial[flop.data], [(t_data0, 0.0, FAST_RAMP)]),
-        flop.clock: spice.pwl(initial[flop.clock], [(t_rise1, vdd, ramp), (t_fall1, 0.0, ramp), (t_rise2, vdd, ramp)]),
-    }
+    inputs = {pin: dc(initial[pin]) for pin in cell.inputs}
+    inputs[flop.data] = spice.pwl(initial[flop.data], [(t_data0, 0.0, FAST_RAMP)])
+    inputs[flop.clock] = spice.pwl(initial[flop.clock], [(t_rise1, vdd, ramp), (t_fall1, 0.0, ramp),
+                                                         (t_rise2, vdd, ramp)])
     for load in loads:
         bench.add(inputs, load * PF, seed=seed)
     bench.run(folder, f"{cell.name} clock to outputs at {corner.name}, slew {slew_ns} ns", stop, max_step(ramp), where)
@@ -331,7 +346,8 @@ def clear_row(cell_name, corner, netlist, folder, state, slew_ns):
     ramp = ramp_of(slew_ns)
     where = (cell.name, f"{flop.clear}->{flop.q},{flop.qn}", corner.name, f"slew {slew_ns} ns, side {state}")
     window = settle_time(loads, ramp, cell)
-    initial, seed = seeded(cell, corner, netlist, Path(folder) / "state", {**state, flop.clear: 1, "IQ": 1})
+    initial, seed = seeded(cell, corner, netlist, Path(folder) / "state",
+                           core_state(flop, {**state, flop.clear: 1, "IQ": 1}))
     t_fall = READY + ramp / 2
     t_rise = t_fall + ramp / 2 + window + ramp / 2
     stop = t_rise + ramp / 2 + SETTLE_BASE + ramp
@@ -378,35 +394,86 @@ def captured(bench, k, pin, expected, start, stop, stand):
     return True
 
 
-# state before the test, the pin that moves, its new level and the output it must give
-CONSTRAINT_STATES = {
-    "setup_rise": ({"clear": 1, "data": 0, "clock": 0, "IQ": 0}, "data", 1, 1),
-    "setup_fall": ({"clear": 1, "data": 1, "clock": 0, "IQ": 1}, "data", 0, 0),
-    "hold_rise": ({"clear": 1, "data": 0, "clock": 0, "IQ": 1}, "data", 1, 0),
-    "hold_fall": ({"clear": 1, "data": 1, "clock": 0, "IQ": 0}, "data", 0, 1),
-    "recovery": ({"clear": 0, "data": 1, "clock": 0, "IQ": 0}, "clear", 1, 1),
-    "removal": ({"clear": 0, "data": 1, "clock": 0, "IQ": 0}, "clear", 1, 0),
-}
+CONSTRAINT_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 
 
-def role_pin(flop, role):
-    return "IQ" if role == "IQ" else getattr(flop, role)
+@dataclass(frozen=True)
+class Side:
+    """One copy of a constraint trial: its state before the test and the output it must give."""
+    state: dict
+    expected: int
+
+
+def constraint_sides(cell, pin, kind):
+    """The copies that a constraint of the pin is tried on; the trial passes only where every copy works.
+
+    A data pin is tried with SE selecting it and the other data pin at the level that the moving pin
+    leaves. SE is tried storing either level (D and SI apart), so its constraint is the worse of the two."""
+    flop = cell.flop
+    if kind not in CONSTRAINT_KINDS:
+        raise ValueError(kind)
+    if kind in ("recovery", "removal"):
+        if pin != flop.clear:
+            raise ValueError(f"{kind} is a constraint of {flop.clear}, not of {pin}")
+        state = core_state(flop, {flop.clear: 0, flop.data: 1, flop.clock: 0, "IQ": 0})
+        return [Side(state, 1 if kind == "recovery" else 0)]
+    if pin not in flop.selects:
+        raise ValueError(f"{kind} is a constraint of {', '.join(flop.selects)}, not of {pin}")
+    old = 0 if kind.endswith("rise") else 1
+    if pin == flop.scan_enable:
+        others = [{flop.data: 0, flop.scan_data: 1}, {flop.data: 1, flop.scan_data: 0}]
+    elif flop.scan_enable:
+        other = flop.scan_data if pin == flop.data else flop.data
+        others = [{flop.scan_enable: int(pin == flop.scan_data), other: old}]
+    else:
+        others = [{}]
+    sides = []
+    for other_levels in others:
+        before = {flop.clear: 1, flop.clock: 0, pin: old, **other_levels}
+        after = {**before, pin: 1 - old}
+        expected = flop.selected(after if kind.startswith("setup") else before)
+        if flop.selected(before) == flop.selected(after):
+            raise ValueError(f"{pin} does not reach the flop core in {before}")
+        sides.append(Side({**before, "IQ": 1 - expected}, expected))
+    return sides
+
+
+def constraint_when(cell, pin):
+    """Liberty condition of a pin's setup and hold: a data pin of a scan flop is timed while SE selects it."""
+    flop = cell.flop
+    if not flop.scan_enable or pin not in (flop.data, flop.scan_data):
+        return None
+    return flop.scan_enable if pin == flop.scan_data else f"!{flop.scan_enable}"
 
 
 class TrialDeck:
-    """One copy in one ngspice session. Each trial gives new ramps to the moving pin and to the clock,
-    and reruns the transient from the seeded operating point."""
+    """Copies of one cell in one ngspice session that share the moving pin and the clock. Each trial gives
+    new ramps to both and reruns the transient from the seeded operating point."""
 
-    def __init__(self, cell, corner, netlist, folder, initial, seed, moving, shared, where):
-        self.cell, self.corner, self.initial = cell, corner, initial
+    def __init__(self, cell, corner, netlist, folder, starts, moving, shared, where, separate=False):
+        """starts holds (initial input levels, seed) of each copy; the moving and shared pins start alike.
+        With separate, each copy's moving pin has a source of its own, so that its charge can be told apart."""
+        self.cell, self.corner = cell, corner
+        self.initial = starts[0][0]
         self.bench = Bench(cell, corner, netlist)
         self.moving, self.shared = moving, shared
-        placeholder = {pin: f"pwl(0 {initial[pin]:g} 1 {initial[pin]:g})" for pin in (moving, shared) if pin}
-        inputs = {p: dc(initial[p]) for p in cell.inputs}
-        inputs.update(placeholder)
-        self.bench.add(inputs, cell.loads[0] * PF, own=True, seed=seed)
-        self.moving_name = self.bench.sources[(placeholder[moving], (0, moving))]
-        self.shared_name = self.bench.sources[(placeholder[shared], (0, shared))] if shared else None
+        # the placeholders differ in their last time, so that the two pins never share a source
+        placeholder = {pin: f"pwl(0 {self.initial[pin]:g} {n + 1} {self.initial[pin]:g})"
+                       for n, pin in enumerate((moving, shared)) if pin}
+        for initial, _ in starts:
+            for pin in placeholder:
+                if initial[pin] != self.initial[pin]:
+                    raise ValueError(f"copies start {pin} at different levels")
+        for initial, seed in starts:
+            inputs = {p: dc(initial[p]) for p in cell.inputs}
+            inputs.update(placeholder)
+            own = set(cell.inputs) - set(placeholder) | ({moving} if separate else set())
+            self.bench.add(inputs, cell.loads[0] * PF, own=own, seed=seed)
+        self.placeholder = placeholder
+        self.separate = separate
+        self.moving_names = [self.bench.sources[(placeholder[moving], (k, moving) if separate else None)]
+                             for k in (range(len(starts)) if separate else [0])]
+        self.shared_name = self.bench.sources[(placeholder[shared], None)] if shared else None
         text = spice.deck(f"{cell.name} trials at {corner.name}", corner, netlist, self.bench.lines, None)
         self.session = spice.Session(folder, text, where)
 
@@ -416,7 +483,7 @@ class TrialDeck:
 
     def run(self, moving_points, shared_points, stop, maxstep, where):
         """Points are pwl corners as one flat list of times and levels."""
-        alters = [(f"v{self.moving_name}", moving_points)]
+        alters = [(f"v{name}", moving_points) for name in self.moving_names]
         if self.shared:
             alters.append((f"v{self.shared_name}", shared_points))
         self.bench.waves = self.session.transient(alters, stop, maxstep, self.bench.vectors, where)
@@ -427,28 +494,27 @@ class TrialDeck:
         self.session.close()
 
 
-def constraint_deck(cell_name, corner, netlist, folder, kind, where):
+def constraint_deck(cell_name, corner, netlist, folder, pin, kind, where, side=None):
+    """The trials of a constraint on one of its sides, or on all of them at once where side is None."""
     cell = CELLS[cell_name]
-    flop = cell.flop
-    if kind not in CONSTRAINT_STATES:
-        raise ValueError(kind)
-    state, pin, _, _ = CONSTRAINT_STATES[kind]
-    initial, seed = seeded(cell, corner, netlist, Path(folder) / "state",
-                           {role_pin(flop, role): bit for role, bit in state.items()})
-    return TrialDeck(cell, corner, netlist, Path(folder) / "trials", initial, seed, role_pin(flop, pin), flop.clock,
-                     where)
+    sides = constraint_sides(cell, pin, kind)
+    if side is not None:
+        sides = [sides[side]]
+    starts = [seeded(cell, corner, netlist, Path(folder) / "state", s.state) for s in sides]
+    name = f"trials_{pin}_{kind}" + ("" if side is None else f"_{side}")
+    trials = TrialDeck(cell, corner, netlist, Path(folder) / name, starts, pin, cell.flop.clock, where)
+    trials.sides = sides
+    return trials
 
 
 def constraint_trial(trials, kind, constrained_ns, related_ns, offset, where):
-    """Whether the flop behaves with its constrained pin moving offset ahead of (setup, recovery) or
+    """Whether every copy behaves with its constrained pin moving offset ahead of (setup, recovery) or
     behind (hold, removal) the clock's 50% point."""
-    cell = trials.cell
-    flop = cell.flop
+    flop = trials.cell.flop
     vdd = trials.corner.vdd
     ramp_c = ramp_of(related_ns)
     ramp_d = ramp_of(constrained_ns)
-    _, _, new_level, expected = CONSTRAINT_STATES[kind]
-    new = level(new_level, vdd)
+    new = vdd - trials.initial[trials.moving]
 
     if kind.startswith("setup") or kind == "recovery":
         tc = READY + max(offset + ramp_d / 2, ramp_c / 2) + 0.05 * NS
@@ -461,20 +527,21 @@ def constraint_trial(trials, kind, constrained_ns, related_ns, offset, where):
     bench = trials.run(spice.pwl_points(trials.initial[trials.moving], [(t_data, new, ramp_d)]),
                        spice.pwl_points(trials.initial[flop.clock], [(tc, vdd, ramp_c)]),
                        stop, max_step(min(ramp_c, ramp_d)), where)
-    return captured(bench, 0, flop.q, expected, tc - ramp_c / 2, stop, kind == "removal")
+    return all(captured(bench, k, flop.q, side.expected, tc - ramp_c / 2, stop, kind == "removal")
+               for k, side in enumerate(trials.sides))
 
 
 def pulse_state(flop, kind, state):
     """The full state before a pulse, the pulsed pin and the output that the pulse must give."""
     if kind == "clock_high":
         full = {flop.clear: 1, flop.data: state[flop.data], flop.clock: 0, "IQ": 1 - state[flop.data]}
-        return full, flop.clock, state[flop.data]
+        return core_state(flop, full), flop.clock, state[flop.data]
     if kind == "clock_low":
         full = {flop.clear: 1, flop.data: state[flop.data], flop.clock: 1, "IQ": 1 - state[flop.data]}
-        return full, flop.clock, state[flop.data]
+        return core_state(flop, full), flop.clock, state[flop.data]
     if kind == "clear_low":
         full = {flop.clear: 1, flop.data: state[flop.data], flop.clock: state[flop.clock], "IQ": 1}
-        return full, flop.clear, 0
+        return core_state(flop, full), flop.clear, 0
     raise ValueError(kind)
 
 
@@ -507,8 +574,10 @@ def pulse_trial(trials, kind, state, slew_ns, width, where):
     return captured(bench, 0, flop.q, expected, t_start, stop, False)
 
 
-# search: a bracket of BRACKET units either side of the guess, widened WIDEN times while both ends agree
+# search: a bracket of BRACKET units either side of the guess, widened WIDEN times while both ends agree;
+# SISTER_BRACKET where the guess comes from a table of the same task
 BRACKET = 2
+SISTER_BRACKET = 0.5
 WIDEN = 2
 SEARCH_TRIALS = 40
 
@@ -519,13 +588,18 @@ class Search:
     failure: float
     runs: int
 
+    @property
+    def threshold(self):
+        """The best estimate of the threshold, halfway between the last failure and the value."""
+        return (self.value + self.failure) / 2
+
 
 def resolution(value):
     """2% of the value or 2 ps, and never more than a quarter of the value's size."""
     return min(max(0.02 * abs(value), 2 * PS), abs(value) / 4)
 
 
-def bisect(trial, guess, unit, where, floor=None, limit=SEARCH_TRIALS):
+def bisect(trial, guess, unit, where, floor=None, limit=SEARCH_TRIALS, bracket=BRACKET):
     """Least passing offset by single trials, where a larger offset gives more margin.
 
     The bracket is halved until it lies within the resolution of its passing end, which is reported,
@@ -543,8 +617,8 @@ def bisect(trial, guess, unit, where, floor=None, limit=SEARCH_TRIALS):
     def clamp(offset):
         return offset if floor is None else max(offset, floor)
 
-    step = 2 * BRACKET * unit
-    high = clamp(guess + BRACKET * unit)
+    step = 2 * bracket * unit
+    high = clamp(guess + bracket * unit)
     if floor is not None and high == floor:
         high = floor + step
     if test(high):
@@ -577,6 +651,16 @@ def bisect(trial, guess, unit, where, floor=None, limit=SEARCH_TRIALS):
     return Search(passing, failing, runs)
 
 
+def worse_than(trial, passed, where, floor=None):
+    """A search that must also pass where another one did: one trial at the other's value, which stands
+    with the other's failure below it where it passes; else a search of its own above that value."""
+    if trial(passed.value):
+        return Search(passed.value, passed.failure, 1)
+    unit = guess_unit(passed.value)
+    found = bisect(trial, passed.value + BRACKET * unit, unit, where, floor=floor, limit=SEARCH_TRIALS - 1)
+    return Search(found.value, found.failure, found.runs + 1)
+
+
 SEARCH_START = {
     "setup_rise": 0.05 * NS, "setup_fall": 0.05 * NS, "hold_rise": 0.0, "hold_fall": 0.0,
     "recovery": 0.05 * NS, "removal": 0.0, "clock_high": 0.1 * NS, "clock_low": 0.1 * NS, "clear_low": 0.1 * NS,
@@ -587,10 +671,11 @@ LEAST_WIDTH = 1 * PS
 
 
 def next_guess(values, slews, j):
-    """The next point's start: a straight line through the last two, else the last one."""
+    """The next point's start: a straight line through the last two against the root of the slew, else
+    the last one. The tables run nearly straight against the root of either slew."""
     if len(values) >= 2:
-        (x0, y0), (x1, y1) = zip(slews[j - 2:j], values[-2:])
-        return y1 + (y1 - y0) * (slews[j] - x1) / (x1 - x0)
+        (x0, y0), (x1, y1) = zip((math.sqrt(s) for s in slews[j - 2:j]), values[-2:])
+        return y1 + (y1 - y0) * (math.sqrt(slews[j]) - x1) / (x1 - x0)
     return values[-1]
 
 
@@ -598,63 +683,126 @@ def guess_unit(guess):
     return max(resolution(guess), LEAST_UNIT)
 
 
-def constraint_table(cell_name, corner, netlist, folder, kind):
-    """A 5 by 5 constraint table row by row, with the trials it took; each point starts from its neighbours.
+def constraint_table(cell_name, corner, netlist, folder, group):
+    """The 5 by 5 tables of a group of searches, each (pin, kind, side, sister, sign), with the trials they
+    took; the tables are keyed by (pin, kind, side).
 
-    The first column and the first row start from a line through the two points before, and every
-    other point from the plane through its neighbours to the left, above and above left."""
+    A sister names an earlier search of the group; the guesses of a table with a sister follow the sister's
+    thresholds times sign, and its searches start from a narrower bracket. A second side of the same pin and
+    kind is tried at the first side's values instead, so its table is the worse of the two."""
     folder = Path(folder)
-    trials = constraint_deck(cell_name, corner, netlist, folder, kind, (cell_name, kind, corner.name, "-"))
-    try:
-        table = search_table(trials, cell_name, corner, kind)
-        return {"table": table, "runs": trials.runs, "points": len(table) * len(table[0])}
-    finally:
-        trials.close()
+    found, thresholds, searches = {}, {}, {}
+    runs = points = 0
+    for pin, kind, side, sister, sign in group:
+        where = (cell_name, f"{pin} {kind} side {side}", corner.name, "-")
+        trials = constraint_deck(cell_name, corner, netlist, folder, pin, kind, where, side)
+        try:
+            reference = [[sign * value for value in row] for row in thresholds[sister]] if sister else None
+            passed = searches[sister] if sister and sister[:2] == (pin, kind) else None
+            table, searches[(pin, kind, side)] = search_table(trials, cell_name, corner, kind, reference, pin,
+                                                              passed)
+            thresholds[(pin, kind, side)] = [[found.threshold for found in row] for row in searches[(pin, kind, side)]]
+            runs += trials.runs
+        finally:
+            trials.close()
+        found[(pin, kind, side)] = table
+        points += len(table) * len(table[0])
+    return {"tables": found, "runs": runs, "points": points}
 
 
-def search_table(trials, cell_name, corner, kind):
-    table = []
+def search_table(trials, cell_name, corner, kind, reference=None, pin="", passed=None):
+    """A table row by row: its values in ns and its searches.
+
+    Each point starts from its neighbours: the first column and the first row from a line through the two
+    points before, every other point from the plane through its neighbours to the left, above and above
+    left. With a reference table, that guess is made of the difference to the reference, and added to it.
+
+    With passed, the searches of another side of the same constraint, the table is the worse of the two:
+    where the guess lies a bracket below the other side's value, one trial at that value stands in for
+    the search if it passes, and a search that ends below the other side's value gives way to it."""
+    slews = [s * NS for s in CONSTRAINT_SLEWS_NS]
+    table, searches, rest = [], [], []
     for i, constrained_ns in enumerate(CONSTRAINT_SLEWS_NS):
-        row = []
+        row, row_searches, row_rest = [], [], []
         for j, related_ns in enumerate(CONSTRAINT_SLEWS_NS):
-            where = (cell_name, kind, corner.name, f"constrained {constrained_ns} ns, related {related_ns} ns")
+            where = (cell_name, f"{pin} {kind}".strip(), corner.name,
+                     f"constrained {constrained_ns} ns, related {related_ns} ns")
 
             def trial(offset, constrained_ns=constrained_ns, related_ns=related_ns, where=where):
                 return constraint_trial(trials, kind, constrained_ns, related_ns, offset, where)
 
+            base = reference[i][j] if reference else 0.0
             if i and j:
-                guess = row[j - 1] + table[i - 1][j] - table[i - 1][j - 1]
+                guess = row_rest[j - 1] + rest[i - 1][j] - rest[i - 1][j - 1]
             elif i:
-                guess = next_guess([r[0] for r in table], [s * NS for s in CONSTRAINT_SLEWS_NS], i)
+                guess = next_guess([r[0] for r in rest], slews, i)
             elif j:
-                guess = next_guess(row, [s * NS for s in CONSTRAINT_SLEWS_NS], j)
+                guess = next_guess(row_rest, slews, j)
             else:
                 guess = None
-            if guess is None:
-                found = bisect(trial, SEARCH_START[kind], FIRST_UNIT, where)
+            bracket = SISTER_BRACKET if reference else BRACKET
+            guess = None if guess is None else guess + base
+            other = passed[i][j] if passed else None
+            if other and guess is not None and guess + bracket * guess_unit(guess) <= other.value \
+                    and trial(other.value):
+                found = Search(other.value, other.failure, 1)
+                threshold = guess
             else:
-                found = bisect(trial, guess, guess_unit(guess), where)
+                if guess is None and reference is None:
+                    found = bisect(trial, SEARCH_START[kind], FIRST_UNIT, where)
+                elif guess is None:
+                    found = bisect(trial, base, guess_unit(base), where)
+                else:
+                    found = bisect(trial, guess, guess_unit(guess), where, bracket=bracket)
+                threshold = found.threshold
+                if other and found.value < other.value:
+                    found = Search(other.value, other.failure, found.runs)
             row.append(found.value)
+            row_searches.append(found)
+            row_rest.append(threshold - base)
         table.append(row)
-    return [[value / NS for value in row] for row in table]
+        searches.append(row_searches)
+        rest.append(row_rest)
+    return [[value / NS for value in row] for row in table], searches
 
 
-def pulse_row(cell_name, corner, netlist, folder, kind, state):
-    """Least pulse width at each slew of the constraint grid, with the trials it took."""
+def pulse_rows(cell_name, corner, netlist, folder, kind, states):
+    """Least pulse width at each slew of the constraint grid, the worst over the side states, with the
+    trials it took. The first state is searched; each later one is tried at the worst width so far and
+    searched only where it fails there."""
     folder = Path(folder)
     cell = CELLS[cell_name]
-    full, pin, _ = pulse_state(cell.flop, kind, state)
-    initial, seed = seeded(cell, corner, netlist, folder / "state", full)
-    trials = TrialDeck(cell, corner, netlist, folder / "trials", initial, seed, pin, None,
-                       (cell_name, kind, corner.name, f"side {state}"))
-    try:
-        row = search_pulses(trials, cell_name, corner, kind, state)
-        return {"row": row, "runs": trials.runs, "points": len(row)}
-    finally:
-        trials.close()
+    worst = None
+    rows = []
+    runs = 0
+    for number, state in enumerate(states):
+        full, pin, _ = pulse_state(cell.flop, kind, state)
+        initial, seed = seeded(cell, corner, netlist, folder / "state", full)
+        trials = TrialDeck(cell, corner, netlist, folder / f"trials{number}", [(initial, seed)], pin, None,
+                           (cell_name, kind, corner.name, f"side {state}"))
+        try:
+            if worst is None:
+                worst = search_pulses(trials, cell_name, corner, kind, state)
+            else:
+                later = []
+                for slew_ns, found in zip(CONSTRAINT_SLEWS_NS, worst):
+                    where = (cell_name, kind, corner.name, f"slew {slew_ns} ns, side {state}")
+
+                    def trial(width, slew_ns=slew_ns, where=where):
+                        return pulse_trial(trials, kind, state, slew_ns, width, where)
+
+                    later.append(worse_than(trial, found, where, floor=LEAST_WIDTH))
+                worst = later
+            runs += trials.runs
+        finally:
+            trials.close()
+        rows.append([found.value / NS for found in worst])
+    return {"rows": rows, "runs": runs, "points": sum(len(row) for row in rows)}
 
 
 def search_pulses(trials, cell_name, corner, kind, state):
+    """A row of searches of the least width, one for each slew."""
+    slews = [s * NS for s in CONSTRAINT_SLEWS_NS]
     row = []
     for j, slew_ns in enumerate(CONSTRAINT_SLEWS_NS):
         where = (cell_name, kind, corner.name, f"slew {slew_ns} ns, side {state}")
@@ -663,105 +811,111 @@ def search_pulses(trials, cell_name, corner, kind, state):
             return pulse_trial(trials, kind, state, slew_ns, width, where)
 
         if row:
-            guess = max(next_guess(row, [s * NS for s in CONSTRAINT_SLEWS_NS], j), LEAST_WIDTH)
+            guess = max(next_guess([found.threshold for found in row], slews, j), LEAST_WIDTH)
             found = bisect(trial, guess, guess_unit(guess), where, floor=LEAST_WIDTH)
         else:
             found = bisect(trial, SEARCH_START[kind], FIRST_UNIT, where, floor=LEAST_WIDTH)
-        row.append(found.value)
-    return [value / NS for value in row]
+        row.append(found)
+    return row
 
 
 # pins: capacitance and passive energy
 
-def pin_run(cell_name, corner, netlist, folder, pin, state):
-    """The pin rises then falls at each of the seven slews, one copy each, under a state of the others.
+CAPACITANCE_SLEW_NS = 0.0966
 
-    Returns the charge over swing of each edge and, where no output moves, the supply energy of each edge."""
+
+def moves_output(cell, pin, state):
+    """Whether the pin, rising from low, moves an output: a flop's clock where the core takes a new level."""
+    if cell.flop:
+        flop = cell.flop
+        return pin == flop.clock and bool(state[flop.clear]) and flop.selected(state) != state["IQ"]
+    return cell.evaluate({**state, pin: 0}) != cell.evaluate({**state, pin: 1})
+
+
+def pin_runs(cell_name, corner, netlist, folder, pin, states):
+    """The pin rises then falls under each state of the others, a copy for each state, one transient for
+    each slew with its own settling window, in one ngspice session.
+
+    Gives, for each state, the charge over swing of each edge at 96.6 ps and whether no output moves. Where
+    none moves, the supply energy of each edge at every slew follows; states where one does run 96.6 ps only,
+    in a session of their own."""
     cell = CELLS[cell_name]
     vdd = corner.vdd
-    ramps = [ramp_of(slew) for slew in SLEWS_NS]
-    longest = max(ramps)
-    where = (cell.name, f"pin {pin}", corner.name, f"side {state}")
-    seed = None
-    if cell.flop:
-        initial, seed = seeded(cell, corner, netlist, Path(folder) / "state", {**state, pin: 0})
-    else:
-        initial = {p: level(state.get(p, 0), vdd) for p in cell.inputs}
-        initial[pin] = 0.0
-    start = READY
-    window = SETTLE_BASE + longest
-    t1 = start + longest / 2
-    t2 = t1 + longest / 2 + window + longest / 2
-    stop = t2 + longest / 2 + window
-
-    bench = Bench(cell, corner, netlist)
-    drives = []
-    for ramp in ramps:
-        inputs = {p: dc(initial[p]) for p in cell.inputs}
-        inputs[pin] = spice.pwl(initial[pin], [(t1, vdd, ramp), (t2, 0.0, ramp)])
-        bench.add(inputs, cell.loads[0] * PF, own=True, seed=seed)
-        drives.append(inputs[pin])
-    bench.run(folder, f"{cell.name} pin {pin} at {corner.name}", stop, max_step(min(ramps)), where)
-
-    result = {"rise_charge": [], "fall_charge": [], "rise_energy": [], "fall_energy": [], "passive": True}
-    windows = ((t1 - longest / 2 - 0.02 * NS, t2 - longest / 2 - 0.02 * NS), (t2 - longest / 2 - 0.02 * NS, stop))
-    for k, drive in enumerate(drives):
-        time, current = bench.source_current(drive, (k, pin))
-        for (begin, end), edge in zip(windows, ("rise", "fall")):
-            charge = -waves.integral(time, current, begin, end)
-            result[f"{edge}_charge"].append(abs(charge) / vdd)
-            result[f"{edge}_energy"].append(supply_energy(bench, k, begin, end) / PF)
-        for output in cell.outputs:
-            out_time, values = bench.output(k, output)
-            low, high = waves.extremes(out_time, values, windows[0][0], stop)
-            if high - low > 0.5 * vdd:
-                result["passive"] = False
-    return result
+    results = [None] * len(states)
+    passive = [n for n, state in enumerate(states) if not moves_output(cell, pin, state)]
+    moving = [n for n in range(len(states)) if n not in passive]
+    first = SLEWS_NS.index(CAPACITANCE_SLEW_NS)
+    for name, chosen, slews in (("passive", passive, range(len(SLEWS_NS))), ("moving", moving, [first])):
+        if not chosen:
+            continue
+        where = (cell.name, f"pin {pin}", corner.name, f"{name} states")
+        starts = []
+        if cell.flop:
+            seeds = stored_states(cell, corner, netlist, Path(folder) / f"state_{name}",
+                                  [{**states[n], pin: 0} for n in chosen])
+            starts = [({p: level({**states[n], pin: 0}[p], vdd) for p in cell.inputs}, seed)
+                      for n, seed in zip(chosen, seeds)]
+        else:
+            starts = [({p: level(states[n].get(p, 0) if p != pin else 0, vdd) for p in cell.inputs}, None)
+                      for n in chosen]
+        for n in chosen:
+            results[n] = {"rise_energy": [None] * len(SLEWS_NS), "fall_energy": [None] * len(SLEWS_NS),
+                          "passive": name == "passive"}
+        trials = TrialDeck(cell, corner, netlist, Path(folder) / name, starts, pin, None, where, separate=True)
+        try:
+            for s in [first] + [s for s in slews if s != first]:
+                ramp = ramp_of(SLEWS_NS[s])
+                window = SETTLE_BASE + ramp
+                t1 = READY + ramp / 2
+                t2 = t1 + ramp / 2 + window + ramp / 2
+                stop = t2 + ramp / 2 + window
+                bench = trials.run(spice.pwl_points(0.0, [(t1, vdd, ramp), (t2, 0.0, ramp)]), [], stop,
+                                   max_step(ramp), where)
+                windows = ((t1 - ramp / 2 - 0.02 * NS, t2 - ramp / 2 - 0.02 * NS),
+                           (t2 - ramp / 2 - 0.02 * NS, stop))
+                for k, n in enumerate(chosen):
+                    result = results[n]
+                    time, current = bench.source_current(trials.placeholder[pin], (k, pin))
+                    for (begin, end), edge in zip(windows, ("rise", "fall")):
+                        if s == first:
+                            result[f"{edge}_charge"] = abs(waves.integral(time, current, begin, end)) / vdd
+                        result[f"{edge}_energy"][s] = supply_energy(bench, k, begin, end) / PF
+                    moved = False
+                    for output in cell.outputs:
+                        low, high = waves.extremes(*bench.output(k, output), windows[0][0], stop)
+                        moved |= high - low > 0.5 * vdd
+                    if moved == result["passive"]:
+                        raise CharError(*where, f"state {states[n]}: an output {'moves' if moved else 'stays'} "
+                                                f"at {SLEWS_NS[s]} ns, against the cell's logic")
+        finally:
+            trials.close()
+    for result in results:
+        if not result["passive"]:
+            result["rise_energy"] = result["fall_energy"] = None
+    return results
 
 
 def leakage_run(cell_name, corner, netlist, folder):
     """Power of every source of each copy at its operating point, one copy for each state.
 
-    A flop's state is first set by a transient, whose node voltages then seed the operating point."""
+    A flop's states are first set by a transient, whose node voltages then seed the operating point."""
     cell = CELLS[cell_name]
     vdd = corner.vdd
     where = (cell.name, "leakage", corner.name, "-")
     folder = Path(folder)
     states = cell.states()
-    nodesets = []
-    if cell.flop:
-        bench = Bench(cell, corner, netlist)
-        for state in states:
-            initial, edges = flop_setup(cell, state, None, vdd)
-            bench.add({p: flop_waveform(initial, edges, p) for p in cell.inputs}, cell.loads[0] * PF, own=True)
-        bench.run(folder / "state", f"{cell.name} states at {corner.name}", PRESET_END + 1 * NS, 20 * PS, where,
-                  extra=["wrnodev nodes.txt"])
-        for k, state in enumerate(states):
-            for pin, bit in cell.evaluate(state).items():
-                time, values = bench.output(k, pin)
-                if abs(values[-1] - level(bit, vdd)) > SETTLE_SHARE * vdd:
-                    raise CharError(*where, f"state {state}: {pin} is not at its level")
-        try:
-            lines = (folder / "state/nodes.txt").read_text().splitlines()
-        except OSError:
-            raise CharError(*where, "ngspice wrote no node voltages") from None
-        for line in lines:
-            match = re.match(r"^\.ic\s+v\((x\d+\.[^)]+)\)\s*=\s*(\S+)", line.strip(), re.I)
-            if match:
-                nodesets.append(f".nodeset v({match.group(1)})={match.group(2)}")
-        if not nodesets:
-            raise CharError(*where, "no inner node voltages to seed the operating point")
+    seeds = stored_states(cell, corner, netlist, folder / "state", states) if cell.flop else [None] * len(states)
 
     bench = Bench(cell, corner, netlist)
-    for state in states:
-        bench.add({p: dc(level(state[p], vdd)) for p in cell.inputs}, cell.loads[0] * PF, own=True)
+    for state, seed in zip(states, seeds):
+        bench.add({p: dc(level(state[p], vdd)) for p in cell.inputs}, cell.loads[0] * PF, own=True, seed=seed)
     names = []
     for k in range(len(states)):
         names.append(f"i(vvdd{k})")
         names += [f"i(v{bench.sources[(dc(level(states[k][p], vdd)), (k, p))]})" for p in cell.inputs]
         names += [f"v(o{k}_{pin.lower()})" for pin in cell.outputs]
     control = ["op", *(f"print {name}" for name in names)]
-    text = spice.deck(f"{cell.name} leakage at {corner.name}", corner, netlist, bench.lines + nodesets, control)
+    text = spice.deck(f"{cell.name} leakage at {corner.name}", corner, netlist, bench.lines, control)
     output = spice.run(folder / "op", text, where, waves=False)
     try:
         currents = spice.read_printed(output, [name.lower() for name in names])

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, measure
-from .cells import CELLS, CONSTRAINT_SLEWS_NS, SLEWS_NS, when
+from .cells import CELLS, SLEWS_NS, when
 from .spice import CharError, load_netlist
 
 
@@ -50,8 +50,10 @@ def pin_states(cell, pin):
 
 
 def clear_states(cell):
+    """CLK and the level that the core sees; a scan flop's multiplexer reaches the core only through that
+    level, so its other states are not run again."""
     flop = cell.flop
-    return [{flop.clock: clock, flop.data: data} for clock in (0, 1) for data in (0, 1)]
+    return [measure.core_state(flop, {flop.clock: clock, flop.data: data}) for clock in (0, 1) for data in (0, 1)]
 
 
 PULSE_STATES = {
@@ -59,7 +61,33 @@ PULSE_STATES = {
     "clock_low": lambda flop: [{flop.data: 1}, {flop.data: 0}],
     "clear_low": lambda flop: [{flop.clock: c, flop.data: d} for c in (0, 1) for d in (0, 1)],
 }
-CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
+
+
+def constraint_groups(cell):
+    """The constraint searches of a flop as tasks, each a list of (pin, kind, side, sister, sign).
+
+    A task searches its tables in turn, and a table with a sister takes its guesses from the sister's
+    thresholds times sign: SI and SE's first side from D, whose multiplexer branches they mirror, and removal
+    from recovery, which it nearly mirrors. SE's second side is tried at its first side's values."""
+    flop = cell.flop
+    groups = {}
+    for kind in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        group = [(flop.data, kind, 0, None, 1)]
+        for pin in (flop.scan_data, flop.scan_enable):
+            if not pin:
+                continue
+            for side in range(len(measure.constraint_sides(cell, pin, kind))):
+                sister = (flop.data, kind, 0) if side == 0 else (pin, kind, side - 1)
+                group.append((pin, kind, side, sister, 1))
+        groups[kind] = tuple(group)
+    groups["recovery"] = ((flop.clear, "recovery", 0, None, 1),
+                          (flop.clear, "removal", 0, (flop.clear, "recovery", 0), -1))
+    return groups
+
+
+def worst_table(tables):
+    """Entry by entry, the largest of tables of the same shape."""
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
 def plan(cell_name, corner, netlist, folder):
@@ -75,9 +103,10 @@ def plan(cell_name, corner, netlist, folder):
     if not cell.inputs and not cell.outputs:
         return tasks
     add(("leakage",), measure.leakage_run)
+    # one state a task: copies of other states in the same deck switch at other times and hold the step small
     for pin in cell.inputs:
         for number, state in enumerate(pin_states(cell, pin)):
-            add(("pin", pin, number), measure.pin_run, pin, state)
+            add(("pin", pin, number), measure.pin_runs, pin, [state])
 
     if cell.flop:
         flop = cell.flop
@@ -86,11 +115,10 @@ def plan(cell_name, corner, netlist, folder):
         for number, state in enumerate(clear_states(cell)):
             for i, slew in enumerate(SLEWS_NS):
                 add(("clear", number, i), measure.clear_row, state, slew)
-        for kind in CONSTRAINTS:
-            add(("constraint", kind), measure.constraint_table, kind)
+        for name, group in constraint_groups(cell).items():
+            add(("constraint", name), measure.constraint_table, group)
         for kind, states in PULSE_STATES.items():
-            for number, state in enumerate(states(flop)):
-                add(("pulse", kind, number), measure.pulse_row, kind, state)
+            add(("pulse", kind), measure.pulse_rows, kind, states(flop))
         return tasks
 
     for output in cell.outputs:
@@ -209,10 +237,9 @@ def gather(cell_name, corner_name, tasks, results):
 
     # pins
     for pin in cell.inputs:
-        runs = [(state, by_key[("pin", pin, n)]) for n, state in enumerate(pin_states(cell, pin))]
-        column = SLEWS_NS.index(0.0966)
-        rise = max(run["rise_charge"][column] for _, run in runs)
-        fall = max(run["fall_charge"][column] for _, run in runs)
+        runs = [(state, by_key[("pin", pin, n)][0]) for n, state in enumerate(pin_states(cell, pin))]
+        rise = max(run["rise_charge"] for _, run in runs)
+        fall = max(run["fall_charge"] for _, run in runs)
         figures.capacitance[pin] = (rise / 1e-12, fall / 1e-12)
         figures.passive[pin] = [(when(cell, {**state, pin: 0}, skip=(pin,)), run["rise_energy"], run["fall_energy"])
                                 for state, run in runs if run["passive"]]
@@ -238,11 +265,14 @@ def gather(cell_name, corner_name, tasks, results):
                              "when": None, "tables": {
                                  "cell_rise": merged["cell_rise"], "rise_transition": merged["rise_transition"],
                                  "rise_power": merged["fall_power"], "fall_power": merged["rise_power"]}})
-        for kind in CONSTRAINTS:
-            figures.constraints.append({"kind": kind, "table": by_key[("constraint", kind)]["table"]})
-        for kind, states in PULSE_STATES.items():
-            rows = [by_key[("pulse", kind, n)]["row"] for n, _ in enumerate(states(flop))]
-            figures.pulses[kind] = [max(values) for values in zip(*rows)]
+        for name, group in constraint_groups(cell).items():
+            tables = by_key[("constraint", name)]["tables"]
+            for pin, kind in dict.fromkeys((pin, kind) for pin, kind, _, _, _ in group):
+                sides = [table for (p, k, _), table in tables.items() if (p, k) == (pin, kind)]
+                figures.constraints.append({"pin": pin, "kind": kind, "table": worst_table(sides),
+                                            "when": measure.constraint_when(cell, pin)})
+        for kind in PULSE_STATES:
+            figures.pulses[kind] = [max(values) for values in zip(*by_key[("pulse", kind)]["rows"])]
         return figures
 
     for output in cell.outputs:

@@ -161,7 +161,7 @@ def cell_group(writer, figures, area):
         w.open("ff (IQ,IQN)")
         w.line(f'clear : "!{flop.clear}";')
         w.line(f'clocked_on : "{flop.clock}";')
-        w.line(f'next_state : "{flop.data}";')
+        w.line(f'next_state : "{flop.next_state}";')
         w.close()
 
     for pin in cell.inputs:
@@ -177,8 +177,9 @@ def input_pin(w, cell, figures, pin):
     w.line("direction : input;")
     if cell.flop and pin == cell.flop.clock:
         w.line("clock : true;")
-    if cell.flop and pin == cell.flop.data:
-        w.line('nextstate_type : "data";')
+    if cell.flop and pin in cell.flop.selects:
+        roles = {cell.flop.data: "data", cell.flop.scan_data: "scan_in", cell.flop.scan_enable: "scan_enable"}
+        w.line(f'nextstate_type : "{roles[pin]}";')
     w.line(f"capacitance : {number(max(rise, fall))};")
     w.line(f"rise_capacitance : {number(rise)};")
     w.line(f"fall_capacitance : {number(fall)};")
@@ -189,13 +190,16 @@ def input_pin(w, cell, figures, pin):
         groups = {}
         for entry in figures.constraints:
             timing_type, table_kind = CONSTRAINT_TYPES[entry["kind"]]
-            constrained = flop.clear if entry["kind"] in ("recovery", "removal") else flop.data
-            if constrained == pin:
-                groups.setdefault(timing_type, []).append((table_kind, entry["table"]))
-        for timing_type, tables in groups.items():
+            if entry["pin"] == pin:
+                groups.setdefault((timing_type, entry["when"]), []).append((table_kind, entry["table"]))
+        for (timing_type, condition), tables in groups.items():
             w.open("timing ()")
             w.line(f'related_pin : "{flop.clock}";')
+            if condition:
+                w.line(f'sdf_cond : "{sdf_condition(condition)}";')
             w.line(f"timing_type : {timing_type};")
+            if condition:
+                w.line(f'when : "{condition}";')
             for table_kind, table in sorted(tables):
                 w.table(table_kind, "constraint_5x5", table, CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)
             w.close()

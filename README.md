@@ -2,7 +2,7 @@
 
 OpticBurstTestchip is a shuttle die on IHP SG13G2 that generates 1.25 Gb/s G-PON upstream bursts by itself. It is built from our own standard-cell library on a 5.04 um row (12 Metal1 tracks of 0.42 um, site `ObtSite` of 0.48 um). Every cell is a KLayout PCell in Python, drawn from a rule table taken from the kit's own DRC rule files, and is signed off with the kit's DRC and LVS.
 
-The library so far holds the five central cells (INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP) and six more of the core (INV_X4, BUF_X8, TIEHI, TIELO, FILL_X1 and FILL_X4), with Liberty at the three corners of the kit's own Liberty (`views/lib/obt_CORNER.lib`) from our characteriser `obt.charlib`, and Verilog models with `specify` blocks (`views/verilog/CELL.v`). The row template is described in `doc/template.md`, the way a cell is drawn in `doc/drawing.md`, the characteriser in `doc/characterisation.md`, the bit-rate path cells and their figures beside the kit's in `doc/central_cells.md`, every cell beside its nearest kit cell in `doc/library_vs_kit.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
+The library holds the five central cells (INV_X1, XOR2_X1, MUX2_X1, DFFR_X1 and TAP) and the seven more of the core (INV_X4, BUF_X8, TIEHI, TIELO, FILL_X1, FILL_X4 and the scan flop SDFFR_X1), with Liberty at the three corners of the kit's own Liberty (`views/lib/obt_CORNER.lib`) from our characteriser `obt.charlib`, and Verilog models with `specify` blocks (`views/verilog/CELL.v`). The row template is described in `doc/template.md`, the way a cell is drawn in `doc/drawing.md`, the characteriser in `doc/characterisation.md`, the bit-rate path cells and their figures beside the kit's in `doc/central_cells.md`, every cell beside its nearest kit cell in `doc/library_vs_kit.md`, and the faults found in the plan before design work are kept in `doc/design_review.rst`.
 
 The cells are placed and routed in the central block (`rtl/central_block.v`, `doc/central_block.md`): a 64-stage shift chain, a PRBS-7 word source on a divided word clock and one common-load serialiser lane, synthesised by Yosys and placed and routed by OpenROAD on our platform `flow/platform/`. Its testbench (`benches/central_block_tb.sv`) compares DATA and SO with streams that the cycle model writes, in Verilator and in Icarus, and the block is signed off as a block design on our library (`signoff/central_block.toml`, `designs/central_block.json`, `flow/central_block.sdc`).
 

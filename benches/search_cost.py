@@ -19,15 +19,26 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def searches_of(result):
+    """(name, values) of each search in a task's result: a task of today's characteriser searches several
+    tables in turn, one of an older tree a single table or row."""
+    if not isinstance(result, dict):
+        raise ValueError(f"a search task gave {type(result).__name__}, not its tables")
+    if "tables" in result:
+        return [("/".join(map(str, key)), table) for key, table in result["tables"].items()]
+    for name in ("rows", "table", "row"):
+        if name in result:
+            return [("", result[name])]
+    raise ValueError(f"a search task gave none of tables, rows, table or row: {sorted(result)}")
+
+
 def run(code, task):
-    """One search in a worker; the ngspice processes it started have all been reaped when it returns."""
+    """One search task in a worker; the ngspice processes it started have all been reaped when it returns."""
     sys.path.insert(0, code)
     before = child_seconds()
     result = task.function(*task.arguments)
     seconds = child_seconds() - before
-    if isinstance(result, dict):
-        return result.get("table", result.get("row")), seconds, result.get("runs"), result.get("points")
-    return result, seconds, None, None
+    return searches_of(result), seconds, result.get("runs"), result.get("points")
 
 
 def resolution(value_ns):
@@ -112,9 +123,12 @@ def main(argv=None):
         futures = {pool.submit(run, code, task): task for task in tasks}
         for done, future in enumerate(as_completed(futures), 1):
             task = futures[future]
-            values, seconds, runs, points = future.result()
-            results["/".join(map(str, (task.corner, *task.key)))] = {
-                "values": values, "cpu_s": seconds, "runs": runs, "points": points}
+            searches, seconds, runs, points = future.result()
+            # the task's CPU seconds and trials go with its first table, so that sums count them once
+            for number, (name, values) in enumerate(searches):
+                key = "/".join(map(str, (task.corner, *task.key, *([name] if name else []))))
+                results[key] = {"values": values, "cpu_s": seconds if number == 0 else 0.0,
+                                "runs": runs if number == 0 else 0, "points": points if number == 0 else 0}
             print(f"{done}/{len(tasks)} {task.corner} {'/'.join(map(str, task.key))}: {seconds:.1f} CPU s", flush=True)
 
     summary = {}

@@ -47,3 +47,16 @@ def test_compare_needs_both_files(tmp_path):
     (tmp_path / "new.json").write_text("{ garbled")
     with pytest.raises(json.JSONDecodeError):
         search_cost.compare([str(tmp_path / "old.json"), str(tmp_path / "new.json")])
+
+
+def test_a_task_of_several_tables_gives_each_its_name():
+    found = search_cost.searches_of({"tables": {("SE", "setup_rising", 1): [[0.2]], ("D", "setup_rising", 0): [[0.1]]},
+                                     "runs": 9, "points": 2})
+    assert found == [("SE/setup_rising/1", [[0.2]]), ("D/setup_rising/0", [[0.1]])]
+    assert search_cost.searches_of({"rows": [[0.1], [0.2]]}) == [("", [[0.1], [0.2]])]
+
+
+@pytest.mark.parametrize("result", [{"runs": 3}, [[0.1]], None])
+def test_a_task_without_tables_fails(result):
+    with pytest.raises(ValueError):
+        search_cost.searches_of(result)

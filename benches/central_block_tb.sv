@@ -12,13 +12,15 @@ module central_block_tb;
     logic CLK = 1'b0;
     logic RST_N = 1'b1;
     logic SI = 1'b1;
+    logic SE = 1'b0;
     wire SO;
     wire DATA;
 
-    central_block dut (.FCLK(FCLK), .CLK(CLK), .RST_N(RST_N), .SI(SI), .SO(SO), .DATA(DATA));
+    central_block dut (.FCLK(FCLK), .CLK(CLK), .RST_N(RST_N), .SI(SI), .SE(SE), .SO(SO), .DATA(DATA));
 
-    // expected streams, one bit a line; 2 marks an entry that the file did not fill
+    // streams, one bit a line; 2 marks an entry that the file did not fill
     logic [1:0] si_bits [0:CLK_EDGES - 1];
+    logic [1:0] se_bits [0:CLK_EDGES - 1];
     logic [1:0] so_bits [0:CLK_EDGES - 1];
     logic [1:0] data_bits [0:FCLK_SAMPLES - 1];
 
@@ -52,6 +54,10 @@ module central_block_tb;
         end
     endfunction
 
+    function automatic int unreadable(logic [1:0] entry);
+        return $isunknown(entry) || entry > 1;
+    endfunction
+
     always @(negedge RST_N) begin
         reset_seen = 1'b1;
         reset_fell_at = $realtime;
@@ -81,7 +87,7 @@ module central_block_tb;
         end
     end
 
-    // CLK: SO is read before each rising edge, and SI changes on the falling edge
+    // CLK: SO is read before each rising edge, and SI and SE change on the falling edge
     initial begin
         #(3 * CLK_HALF);
         forever begin
@@ -93,6 +99,7 @@ module central_block_tb;
             #(CLK_HALF);
             CLK = 1'b0;
             SI = clk_edge < CLK_EDGES ? si_bits[clk_edge][0] : 1'b1;
+            SE = clk_edge < CLK_EDGES ? se_bits[clk_edge][0] : 1'b0;
             #(CLK_HALF);
         end
     end
@@ -107,21 +114,22 @@ module central_block_tb;
         short_reset = $test$plusargs("short_reset");
         for (int k = 0; k < CLK_EDGES; k++) begin
             si_bits[k] = 2'd2;
+            se_bits[k] = 2'd2;
             so_bits[k] = 2'd2;
         end
         for (int k = 0; k < FCLK_SAMPLES; k++)
             data_bits[k] = 2'd2;
         $readmemb("tests/cases/central_block/si.mem", si_bits);
+        $readmemb("tests/cases/central_block/se.mem", se_bits);
         $readmemb("tests/cases/central_block/so.mem", so_bits);
         $readmemb("tests/cases/central_block/data.mem", data_bits);
+        // An x from the file is refused here too: on SE it would pass unseen wherever D equals SI.
         for (int k = 0; k < CLK_EDGES; k++)
-            if (si_bits[k] > 1 || so_bits[k] > 1)
-                file_errors++;
+            file_errors += unreadable(si_bits[k]) + unreadable(se_bits[k]) + unreadable(so_bits[k]);
         for (int k = 0; k < FCLK_SAMPLES; k++)
-            if (data_bits[k] > 1)
-                file_errors++;
+            file_errors += unreadable(data_bits[k]);
         if (file_errors) begin
-            $display("BENCH FAIL: %0d entries missing from the expected streams", file_errors);
+            $display("BENCH FAIL: %0d entries missing or unreadable in the streams", file_errors);
             $finish;
         end
 

@@ -9,7 +9,8 @@ read_liberty -lib $lib
 read_verilog -sv {*}$::env(RTL)
 hierarchy -check -top $top
 synth -top $top -flatten -noabc
-dfflibmap -liberty $lib
+# SDFFR_X1 stands only where the RTL instantiates it, so that no plain flop lands on the scan cell.
+dfflibmap -dont_use SDFFR_X1 -liberty $lib
 abc -g AND,XOR,MUX
 techmap -map [file join [file dirname [info script]] cells_map.v]
 splitnets -ports
@@ -20,8 +21,8 @@ check -assert -noinit
 select -assert-none {t:$*}
 
 # no constant, x or z bit on a cell pin or an output port
-# The central cells have no tie cell, and an out-of-range bus index otherwise reaches routing as an
-# unroutable net, so each such pin is named here. The json package comes from tcllib (Debian package tcllib).
+# Synthesis inserts no tie cell, since the RTL instantiates TIEHI and TIELO where it needs them, and an
+# out-of-range bus index otherwise reaches routing as an unroutable net, so each such pin is named here. The json package comes from tcllib (Debian package tcllib).
 package require json
 
 proc bits_of {bits kinds} {

@@ -1,6 +1,7 @@
 // Central block: the first routed block of the central cells.
-// A 64-stage shift chain on CLK carries SI to SO. On FCLK, a Johnson counter divides by eight to make the
-// word clock and a one-period load pulse; a PRBS-7 source (x^7 + x + 1) makes eight bits a word on the
+// A 64-stage shift chain on CLK carries SI to SO; its first stage is a scan flop that takes SO back in place
+// of SI while SE is high, so that the chain recirculates. On FCLK, a Johnson counter divides by eight to make
+// the word clock and a one-period load pulse; a PRBS-7 source (x^7 + x + 1) makes eight bits a word on the
 // word clock, and one serialiser lane loads all eight leaves on the same FCLK edge through a registered
 // load tree with one select flop per leaf. Each clock domain leaves reset through a two-stage synchroniser
 // and release flops that drive at most eight reset pins each. The clock trees and the port buffers are
@@ -10,6 +11,7 @@ module central_block (
     input  wire CLK,
     input  wire RST_N,
     input  wire SI,
+    input  wire SE,
     output wire SO,
     output wire DATA
 );
@@ -19,11 +21,13 @@ module central_block (
     // port buffers
     wire rst_n_in;
     wire si_in;
+    wire se_in;
     wire so_out;
     wire data_out;
 
     port_buffer u_rst_n_buffer (.in(RST_N), .out(rst_n_in));
     port_buffer u_si_buffer (.in(SI), .out(si_in));
+    port_buffer u_se_buffer (.in(SE), .out(se_in));
     port_buffer u_so_buffer (.in(so_out), .out(SO));
     port_buffer u_data_buffer (.in(data_out), .out(DATA));
 
@@ -82,14 +86,20 @@ module central_block (
         end
     endgenerate
 
-    // shift chain
-    reg [63:0] chain;
+    // shift chain: stage i on CLK leaf (3 + i + i / 8) * 13 / 74, so stage 0 on leaf 0
+    wire       chain_head;
+    reg [63:1] chain;
+
+    // Stage 0 stays an SDFFR_X1 instance, because its function is the cell: D takes SI, and SI takes the
+    // last stage, so that with SE high the chain holds its contents as a ring.
+    SDFFR_X1 u_chain_0 (.D(si_in), .SI(chain[63]), .SE(se_in), .CLK(clk_leaf[0]), .RN(clk_rst_n[0]),
+                        .Q(chain_head), .QN());
 
     generate
-        for (i = 0; i < 64; i = i + 1) begin : g_chain
+        for (i = 1; i < 64; i = i + 1) begin : g_chain
             always @(posedge clk_leaf[(3 + i + i / 8) * 13 / 74] or negedge clk_rst_n[i / 8])
                 if (!clk_rst_n[i / 8]) chain[i] <= 1'b0;
-                else                   chain[i] <= (i == 0) ? si_in : chain[i - 1];
+                else                   chain[i] <= (i == 1) ? chain_head : chain[i - 1];
         end
     endgenerate
 
@@ -102,12 +112,14 @@ module central_block (
         if (!rst_n_in) fsync <= 2'b00;
         else           fsync <= {fsync[0], one};
 
+    // The release flops take the tied one on D and the synchroniser only on RN, which is the same function,
+    // because the synchroniser's Q missed setup at the slow corner into all eight D and RN pins.
     wire [3:0] fclk_rst_n;
 
-    DFFR_X1 u_fclk_release_0 (.D(fsync[1]), .CLK(fclk_leaf[1]), .RN(fsync[1]), .Q(fclk_rst_n[0]), .QN());
-    DFFR_X1 u_fclk_release_1 (.D(fsync[1]), .CLK(fclk_leaf[1]), .RN(fsync[1]), .Q(fclk_rst_n[1]), .QN());
-    DFFR_X1 u_fclk_release_2 (.D(fsync[1]), .CLK(fclk_leaf[2]), .RN(fsync[1]), .Q(fclk_rst_n[2]), .QN());
-    DFFR_X1 u_fclk_release_3 (.D(fsync[1]), .CLK(fclk_leaf[2]), .RN(fsync[1]), .Q(fclk_rst_n[3]), .QN());
+    DFFR_X1 u_fclk_release_0 (.D(one), .CLK(fclk_leaf[1]), .RN(fsync[1]), .Q(fclk_rst_n[0]), .QN());
+    DFFR_X1 u_fclk_release_1 (.D(one), .CLK(fclk_leaf[1]), .RN(fsync[1]), .Q(fclk_rst_n[1]), .QN());
+    DFFR_X1 u_fclk_release_2 (.D(one), .CLK(fclk_leaf[2]), .RN(fsync[1]), .Q(fclk_rst_n[2]), .QN());
+    DFFR_X1 u_fclk_release_3 (.D(one), .CLK(fclk_leaf[2]), .RN(fsync[1]), .Q(fclk_rst_n[3]), .QN());
 
     // divide by eight: a Johnson counter whose last stage is the word clock
     wire [3:0] johnson;
@@ -118,14 +130,18 @@ module central_block (
     DFFR_X1 u_divider_2 (.D(johnson[1]), .CLK(fclk_leaf[0]), .RN(fclk_rst_n[0]), .Q(johnson[2]), .QN());
     DFFR_X1 u_divider_3 (.D(johnson[2]), .CLK(fclk_leaf[0]), .RN(fclk_rst_n[0]), .Q(johnson[3]), .QN(johnson_n));
 
-    // The load state 1111 is decoded from the first and last stages' Q, one MUX2_X1 deep, because QN is
-    // slower than Q. The decode takes the last stage from a copy on the load root's leaf, so that the word
-    // clock's net carries no data and the select path of the decode sees no skew.
+    // The load state 1111 is decoded from the first and last stages' Q, one MUX2_X1 deep, with the last stage
+    // on S alone and a tied zero on A0, so that its Q drives one pin. The decode takes the last stage from a
+    // copy on the load root's leaf, so that the word clock's net carries no data and the select path of the
+    // decode sees no skew.
     wire johnson_3_copy;
     wire load;
+    wire zero;
+
+    TIELO u_zero (.LO(zero));
 
     DFFR_X1 u_divider_3_copy (.D(johnson[2]), .CLK(fclk_leaf[2]), .RN(fclk_rst_n[0]), .Q(johnson_3_copy), .QN());
-    MUX2_X1 u_load_decode (.A0(johnson_3_copy), .A1(johnson[0]), .S(johnson_3_copy), .Y(load));
+    MUX2_X1 u_load_decode (.A0(zero), .A1(johnson[0]), .S(johnson_3_copy), .Y(load));
 
     // word clock tree on the last stage: 1 and 2 inverters
     wire [1:0] wclk_leaf;
@@ -172,9 +188,6 @@ module central_block (
     // zero, because what it shifts in never reaches DATA before the next load.
     wire [7:0] lane;
     wire [7:0] leaf;
-    wire       zero;
-
-    TIELO u_zero (.LO(zero));
 
     generate
         for (i = 0; i < 8; i = i + 1) begin : g_lane

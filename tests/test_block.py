@@ -1,5 +1,6 @@
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -55,10 +56,44 @@ def test_data_is_zero_until_the_first_load():
 
 def test_chain_delays_si_by_its_stages_after_release():
     si = [1] * 100
-    so = block_model.chain_output(si)
+    so = block_model.chain_output(si, [0] * 100)
     first = block_model.FIRST_SHIFT_EDGE + block_model.CHAIN_STAGES - 1
     assert so[first - 2] == 0
     assert so[first - 1] == 1
+
+
+# SO after edge m is what stage 0 took on edge m - 63: SI then if SE was low, else SO after edge m - 64
+def ring_reference(si, se, first_shift=block_model.FIRST_SHIFT_EDGE):
+    so = []
+    for edge in range(1, len(si) + 1):
+        taken = edge - (block_model.CHAIN_STAGES - 1)
+        if taken < first_shift:
+            so.append(0)
+        elif se[taken - 1]:
+            so.append(so[edge - block_model.CHAIN_STAGES - 1] if edge > block_model.CHAIN_STAGES else 0)
+        else:
+            so.append(si[taken - 1])
+    return so
+
+
+@pytest.mark.parametrize("se_edges", [(), (4,), (5, 70), (97, 161), (10, 200), (1, 300)])
+def test_chain_recirculates_while_se_is_high(se_edges):
+    edges = 300
+    si = block_model.si_stream(edges, seed=3)
+    se = [0] * edges
+    for first, last in zip(se_edges[::2], se_edges[1::2] or [edges + 1]):
+        se[first - 1 : last - 1] = [1] * (last - first)
+    assert block_model.chain_output(si, se) == ring_reference(si, se)
+
+
+def test_chain_with_se_high_from_release_holds_its_reset_zeros():
+    assert block_model.chain_output([1] * 200, [1] * 200) == [0] * 200
+
+
+@pytest.mark.parametrize("si_edges, se_edges", [(10, 9), (9, 10), (0, 1)])
+def test_chain_refuses_unequal_streams(si_edges, se_edges):
+    with pytest.raises(ValueError, match="SI has"):
+        block_model.chain_output([0] * si_edges, [0] * se_edges)
 
 
 # testbench output
@@ -125,10 +160,28 @@ def test_si_starts_with_ones_around_the_first_shift():
 @pytest.mark.parametrize("offset", [-1, 1])
 def test_release_one_edge_early_or_late_changes_so(offset):
     si = block_model.si_stream(block_model.CLK_EDGES)
+    se = block_model.se_stream(block_model.CLK_EDGES)
     first = block_model.FIRST_SHIFT_EDGE
     changed = [edge for edge, (moved, model) in enumerate(
-        zip(block_model.chain_output(si, first + offset), block_model.chain_output(si)), 1) if moved != model]
+        zip(block_model.chain_output(si, se, first + offset), block_model.chain_output(si, se)), 1) if moved != model]
     assert changed == [min(first, first + offset) + block_model.CHAIN_STAGES - 1]
+
+
+def test_se_is_high_for_one_turn_after_the_first_shifts_bit_has_left():
+    se = block_model.se_stream(block_model.CLK_EDGES)
+    high = [edge for edge, bit in enumerate(se, 1) if bit]
+    assert high == list(range(high[0], high[0] + block_model.CHAIN_STAGES))
+    assert high[0] > block_model.FIRST_SHIFT_EDGE + block_model.CHAIN_STAGES
+    # the last recirculated bit reaches SO within the phase, with edges to spare for SI again
+    assert high[-1] + block_model.CHAIN_STAGES < block_model.CLK_EDGES
+
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_se_stuck_at_either_level_changes_so(stuck):
+    si = block_model.si_stream(block_model.CLK_EDGES)
+    se = block_model.se_stream(block_model.CLK_EDGES)
+    model = block_model.chain_output(si, se)
+    assert block_model.chain_output(si, [stuck] * len(se)) != model
 
 
 def test_data_stream_covers_a_reset_phase():
@@ -198,18 +251,20 @@ def run_rtl(tmp_path, root, netlist=ROOT / "rtl" / "central_block.v", run=gatele
     return gatelevel.simulate(netlist, ROOT / "views" / "verilog", tmp_path, specify=False, root=root, run=run)
 
 
-@pytest.mark.parametrize("name, keep", [("data.mem", -10), ("so.mem", 100), ("si.mem", -1)])
-def test_short_stream_stops_the_bench(tmp_path, name, keep):
+@pytest.mark.parametrize("name, keep, missing", [("data.mem", -10, 10), ("so.mem", 100, 156), ("si.mem", -1, 1),
+                                                 ("se.mem", -1, 1)])
+def test_short_stream_stops_the_bench(tmp_path, name, keep, missing):
     root = copy_bench(tmp_path, lambda file, bits: bits[:keep] if file == name else bits)
-    with pytest.raises(GateLevelError, match="stopped early: BENCH FAIL: .* entries missing"):
+    with pytest.raises(GateLevelError, match=f"stopped early: BENCH FAIL: {missing} entries missing or unreadable"):
         gatelevel.parse(run_rtl(tmp_path, root))
 
 
-def test_garbled_stream_entry_fails(tmp_path):
-    root = copy_bench(tmp_path, lambda file, bits: bits[:500] + ["x"] + bits[501:] if file == "data.mem" else bits)
-    counts, verdict = gatelevel.parse(run_rtl(tmp_path, root))
-    assert verdict == "BENCH FAIL"
-    assert counts[("DATA", 1)][1] == 1 and counts[("DATA", 2)][1] == 1
+# An x on SE where D equals SI would reach no output, so the bench refuses it as it reads the file.
+@pytest.mark.parametrize("name, entry", [("data.mem", 500), ("se.mem", 120), ("si.mem", 30), ("so.mem", 200)])
+def test_garbled_stream_entry_stops_the_bench(tmp_path, name, entry):
+    root = copy_bench(tmp_path, lambda file, bits: bits[:entry] + ["x"] + bits[entry + 1:] if file == name else bits)
+    with pytest.raises(GateLevelError, match="stopped early: BENCH FAIL: 1 entries missing or unreadable"):
+        gatelevel.parse(run_rtl(tmp_path, root))
 
 
 def test_rtl_passes_and_a_changed_expectation_fails(tmp_path):
@@ -230,6 +285,23 @@ def test_rtl_passes_and_a_changed_expectation_fails(tmp_path):
     assert counts[("SO", 1)][1] == 1 and counts[("SO", 2)][1] == 1
     assert "first after edge 1001" in output
     assert "first after edge 101" in output
+
+
+# The bench drives SE from its stream: with SE held low there, SO leaves the model where the ring would
+# have repeated it.
+def test_bench_drives_se_from_its_stream(tmp_path):
+    si = block_model.si_stream(block_model.CLK_EDGES)
+    low = block_model.chain_output(si, [0] * block_model.CLK_EDGES)
+    differ = [edge for edge, (held, model) in enumerate(
+        zip(low, block_model.chain_output(si, block_model.se_stream(block_model.CLK_EDGES))), 1) if held != model]
+    assert len(differ) > 10
+
+    output = run_rtl(tmp_path, copy_bench(tmp_path, lambda name, bits: [0] * len(bits) if name == "se.mem" else bits))
+    counts, verdict = gatelevel.parse(output)
+    assert verdict == "BENCH FAIL"
+    assert counts[("SO", 1)][1] == len(differ) and counts[("SO", 2)][1] == len(differ)
+    assert counts[("DATA", 1)][1] == 0 and counts[("DATA", 2)][1] == 0
+    assert output.count(f"first after edge {differ[0]}\n") == 2
 
 
 # The bench numbers CLK edges afresh after each release and drives SI entry k at edge k + 1 from edge 2 on.
@@ -293,3 +365,59 @@ def test_area_report_adds_up():
     assert logic == pytest.approx(core - sum(areas.get(name, 0.0) for name in ("TAP", "FILL_X4", "FILL_X1")),
                                   abs=0.005 * 4)
     assert utilisation == pytest.approx(100 * logic / core, abs=0.05)
+
+
+# every cell of the library in the routed block and in the block's sign-off lists
+
+CONFIG = ROOT / "signoff" / "central_block.toml"
+
+
+def library_cells():
+    """Every macro of our LEF by name, and the names of those with a signal pin, which have a Verilog model."""
+    macros = lef_macros()
+    return {macro.name for macro in macros}, {macro.name for macro in macros
+                                              if any(pin.use == "SIGNAL" for pin in macro.pins.values())}
+
+
+def lef_macros():
+    return platform_check.macros([platform_check.read_lef(ROOT / "views" / "lef" / "obt.lef")])
+
+
+def list_difference(paths, names, suffix):
+    """Names missing from a list of paths and paths that name no cell, each sorted."""
+    stems = {}
+    for path in paths:
+        path = Path(path)
+        if path.suffix != suffix:
+            raise ValueError(f"{path} is not a {suffix} file")
+        stems[path.stem] = path
+    return sorted(set(names) - set(stems)), sorted(str(stems[stem]) for stem in set(stems) - set(names))
+
+
+def test_routed_block_uses_every_cell():
+    if not REPORT.exists():
+        pytest.fail(f"{REPORT} is not built (make blocks)")
+    used = {line.split()[0] for line in REPORT.read_text().splitlines()[:-1]}
+    cells, _ = library_cells()
+    assert "SDFFR_X1" in cells
+    assert sorted(cells - used) == []
+
+
+def test_signoff_lists_every_cell():
+    config = tomllib.loads(CONFIG.read_text())
+    cells, modelled = library_cells()
+    assert list_difference(config["platform"]["gds"], cells, ".gds") == ([], [])
+    assert list_difference(config["platform"]["netlist"], cells, ".cdl") == ([], [])
+    assert list_difference(config["sim"]["models"], modelled, ".v") == ([], [])
+    assert {"TAP", "FILL_X1", "FILL_X4"} <= cells - modelled
+    assert {"SDFFR_X1", "TIEHI", "TIELO"} <= modelled
+
+
+def test_list_difference_names_a_missing_and_an_extra_cell():
+    names = {"INV_X1", "SDFFR_X1"}
+    assert list_difference(["a/INV_X1.gds", "a/SDFFR_X1.gds"], names, ".gds") == ([], [])
+    assert list_difference(["a/INV_X1.gds"], names, ".gds") == (["SDFFR_X1"], [])
+    assert list_difference(["a/INV_X1.gds", "a/SDFFR_X1.gds", "a/NAND2_X1.gds"], names, ".gds") == \
+        ([], ["a/NAND2_X1.gds"])
+    with pytest.raises(ValueError, match="not a .gds file"):
+        list_difference(["a/INV_X1.gds", "a/SDFFR_X1.cdl"], names, ".gds")

@@ -21,18 +21,18 @@ module DFFR_X1 (D, CLK, RN, Q, QN);
   assign QN = ~state;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2718, 0.2784);
-    (negedge RN => (Q +: 1'b0)) = (0.3693, 0.3693);
-    (posedge CLK => (QN -: D)) = (0.3556, 0.3686);
-    (negedge RN => (QN +: 1'b1)) = (0.4364, 0.4364);
-    $setuphold(posedge CLK, posedge D, -0.004, 0.02687);
-    $setuphold(posedge CLK, negedge D, 0.0255, -0.0122);
-    $recrem(posedge RN, posedge CLK, -0.06713, 0.07069);
+    (posedge CLK => (Q +: D)) = (0.2995, 0.2951);
+    (negedge RN => (Q +: 1'b0)) = (0.3619, 0.3619);
+    (posedge CLK => (QN -: D)) = (0.2453, 0.2644);
+    (negedge RN => (QN +: 1'b1)) = (0.3027, 0.3027);
+    $setuphold(posedge CLK, posedge D, 0.01182, 0.01684);
+    $setuphold(posedge CLK, negedge D, 0.03366, -0.01372);
+    $recrem(posedge RN, posedge CLK, -0.04872, 0.04972);
     // Yosys refuses $width; simulators read the pulse widths
     `ifndef YOSYS
-    $width(posedge CLK, 0.1575);
-    $width(negedge CLK, 0.1424);
-    $width(negedge RN, 0.2812);
+    $width(posedge CLK, 0.1236);
+    $width(negedge CLK, 0.1502);
+    $width(negedge RN, 0.2133);
     `endif
   endspecify
 endmodule

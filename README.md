@@ -46,7 +46,7 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make blocks`, `mak
 | `make check-block` | `signoff run signoff/central_block.toml` alone, on what is built already |
 | `make bench` | DFFR_X1 and MUX2_X1 beside sg13g2_dfrbp_1 and sg13g2_mux2_1 in ngspice at the slow and typical corners, `build/benches/central_cells.md` |
 | `make blocks` | `build/block/central_block.{synth.v,odb,def,v,gds}` and `central_block.cells.txt` (cells by master, area and utilisation) |
-| `make streams` | `tests/cases/central_block/*.mem`, the model's SI, SO and DATA streams that the testbench reads (committed) |
+| `make streams` | `tests/cases/central_block/*.mem`, the model's SI, SE, SO and DATA streams that the testbench reads (committed) |
 | `make pattern` | the burst model's DATA and BRST for two bursts of `chip/obt_chip.yaml` in `build/pattern/`, checked by `obt.pattern.runlength`, and the short case's streams `tests/cases/pattern/short/*.mem` (committed); prints the burst length, the payload period and the maximal-length proof |
 | `make gatelevel` | the testbench on the routed netlist in Icarus with the cells' `specify` delays, two reset phases of 256 CLK edges |
 

@@ -1,30 +1,31 @@
 # Central block
 
-The central block is the first block placed and routed from our cells. It uses every cell of the library drawn so far (INV_X1, XOR2_X1, MUX2_X1, DFFR_X1, TAP, INV_X4, BUF_X8, TIEHI, TIELO, FILL_X1 and FILL_X4), and it holds a small copy of each kind of logic that the die needs: a 64-stage shift chain on CLK, a divide-by-eight word clock, a PRBS-7 word source on that clock, and one serialiser lane of the common-load design on FCLK. The RTL is `rtl/central_block.v`, `make blocks` builds it into `build/block/`, and it is signed off as a block design by `signoff run signoff/central_block.toml`.
+The central block is the first block placed and routed from our cells. It uses every cell of the library drawn so far (INV_X1, XOR2_X1, MUX2_X1, DFFR_X1, SDFFR_X1, TAP, INV_X4, BUF_X8, TIEHI, TIELO, FILL_X1 and FILL_X4), and it holds a small copy of each kind of logic that the die needs: a 64-stage shift chain on CLK whose first stage is a scan flop, a divide-by-eight word clock, a PRBS-7 word source on that clock, and one serialiser lane of the common-load design on FCLK. The RTL is `rtl/central_block.v`, `make blocks` builds it into `build/block/`, and it is signed off as a block design by `signoff run signoff/central_block.toml`.
 
 | port | direction | function |
 |---|---|---|
 | FCLK | in | bit clock, 800 ps |
 | CLK | in | shift-chain clock, 20 ns |
 | RST_N | in | asynchronous reset, low active, released through a synchroniser and release flops in each clock domain |
-| SI | in | shift-chain input, sampled on the rising edge of CLK |
-| SO | out | shift-chain output, SI delayed by 64 CLK edges |
+| SI | in | shift-chain input, sampled on the rising edge of CLK while SE is low |
+| SE | in | scan enable of the chain's first stage, sampled on the rising edge of CLK: high, the chain recirculates |
+| SO | out | shift-chain output: SI delayed by 64 CLK edges, or SO itself 64 edges earlier where SE was high |
 | DATA | out | serial PRBS-7 stream, one bit an FCLK period, bit 0 of each word first |
 
 ## Operation
 
 Every data port passes through a BUF_X8, so no port meets logic directly. The clock ports enter their own trees.
 
-Each clock domain leaves reset in three steps. A two-stage synchroniser takes RST_N on its RN pins and a one from TIEHI on its first flop's D, and its second stage feeds release flops whose D and RN both take the synchronised reset. Each release flop clears at most eight flops, so no reset net has more than eight loads:
+Each clock domain leaves reset in three steps. A two-stage synchroniser takes RST_N on its RN pins and a one from TIEHI on its first flop's D, and its second stage feeds release flops. On CLK the release flops take the synchronised reset on D and RN. On FCLK they take it on RN alone and the one from TIEHI on D, which is the same function with half the load on the synchroniser: with D on it too, its eight pins missed setup by 129 ps at the slow corner once DFFR_X1's flop core was resized for a faster QN. Each release flop clears at most eight flops, so no reset net has more than eight loads:
 
 | domain | synchroniser | release flops | each releases |
 |---|---|---|---|
 | CLK | 2 flops | 8, fed through two levels of INV_X1, because they are 16 pins | 8 chain stages |
-| FCLK | 2 flops | 4, fed directly (8 pins) | the divider, its copy and the load tree (8), the word register (8), selects and stages 0 to 3 (8), selects and stages 4 to 7 (8) |
+| FCLK | 2 flops | 4, fed directly on RN (4 pins) | the divider, its copy and the load tree (8), the word register (8), selects and stages 0 to 3 (8), selects and stages 4 to 7 (8) |
 
-RST_N itself reaches only the four RN pins of the two synchronisers. A domain leaves reset just after the third edge of its clock after RST_N rises. RST_N must stay low for at least 1 ns at the block's port. That covers the synchronisers' RN pulse width at the slow corner (391 ps from our Liberty at the 46 ps slew of the port's BUF_X8 into those four pins and 20 fF of wire, 411 ps with the 5% derate, less the 7 ps by which the BUF_X8's falling delay exceeds its rising one), and it is one FCLK period, so the first FCLK synchroniser stage also samples the low level. `tests/test_block.py` makes that hand calculation at each corner.
+RST_N itself reaches only the four RN pins of the two synchronisers. A domain leaves reset just after the third edge of its clock after RST_N rises. RST_N must stay low for at least 1 ns at the block's port. That covers the synchronisers' RN pulse width at the slow corner (269 ps from our Liberty at the 46 ps slew of the port's BUF_X8 into those four pins and 20 fF of wire, 282 ps with the 5% derate, less the 7 ps by which the BUF_X8's falling delay exceeds its rising one), and it is one FCLK period, so the first FCLK synchroniser stage also samples the low level. `tests/test_block.py` makes that hand calculation at each corner.
 
-On FCLK, a four-flop Johnson counter divides by eight. It fills with ones from the release, and its last stage is the word clock. The state 1111 is decoded by one MUX2_X1 from the first and last stages' Q (an AND with the last stage on S and A0), which gives a load pulse one bit period long every eight periods and has the depth of the lane's select path. The decode takes the last stage from a copy flop on the load root's clock leaf, so the word clock's net carries no data and the decode's launch and capture see no skew. A decode from one stage's Q and the next one's QN missed setup by 28 ps at the slow corner, because our QN is slower than Q, and the decode from the word clock's own net missed by 35 ps with a clock leaf of skew against it. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, four edges after the word clock registered the word. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 shifts in a zero from TIELO, because what it shifts in never reaches DATA before the next load.
+On FCLK, a four-flop Johnson counter divides by eight. It fills with ones from the release, and its last stage is the word clock. The state 1111 is decoded by one MUX2_X1 from the first and last stages' Q (an AND with the last stage on S and a zero from TIELO on A0, so that the last stage's Q drives one pin; with that Q on A0 too, the decode missed setup by 5 ps at the slow corner after DFFR_X1's resize), which gives a load pulse one bit period long every eight periods and has the depth of the lane's select path. The decode takes the last stage from a copy flop on the load root's clock leaf, so the word clock's net carries no data and the decode's launch and capture see no skew. A decode from one stage's Q and the next one's QN missed setup by 28 ps at the slow corner, because our QN was then slower than Q, and the decode from the word clock's own net missed by 35 ps with a clock leaf of skew against it. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, four edges after the word clock registered the word. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 shifts in a zero from TIELO, because what it shifts in never reaches DATA before the next load.
 
 The word source is an 8-bit register on the word clock. It holds the last eight bits of the sequence b[n] = b[n−1] ⊕ b[n−7] (x^7 + x + 1, in the convention of the chip description, see `doc/pattern.md`), and its newest seven bits are the state from which the next word is computed. The register resets to zero. An all-zero state is treated as if its newest bit were set, so the first word after reset is the eight bits that follow the state 0000001, and a disturbed register can never stay at zero.
 
@@ -41,6 +42,8 @@ Counted from the first FCLK edge after RST_N rises:
 
 The word source therefore has four bit periods from its clock edge to the load edge, and four more before it changes again. The shift chain leaves reset after CLK edge 3, takes SI on every CLK edge from edge 4, and SO gives it back 63 edges later.
 
+The chain's first stage is an SDFFR_X1, the scan flop. Its D takes SI through the port buffer, its SI takes the chain's last stage and its SE takes the SE port through a BUF_X8 of its own, and its RN is the first CLK release flop's, as for the other seven stages of that group. While SE is high on a CLK edge, the stage takes SO in place of SI, so the 64 stages hold their contents as a ring: the bit that SO shows after edge m comes back after edge m + 64. That is the hold test of the chain. The stage stays an instance in the RTL, because its function is the cell; the other 63 stages are synthesised onto DFFR_X1.
+
 ## Clock trees
 
 The flow builds no clock tree. The trees are written into the RTL, an INV_X4 at the root of each and INV_X1 at the other levels, with an even number of inversions from each clock pin to its flops, and no inverter drives more than eight pins.
@@ -55,7 +58,7 @@ With six or seven flops a leaf, the CLK leaves reached 152 ps of clock slew at t
 
 ## Synthesis
 
-Yosys (`flow/synth.tcl`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The release flops, the divider and its copy, the load tree, the select flops and the lane are instantiated in the RTL, because Yosys would otherwise merge equal flops or put an inverter into the decode. The build stops if any cell is left unmapped or a constant, x or z bit drives a cell pin or an output port, and it names each such pin. `tests/test_synthesis.py` runs the same script on small cases: every gate kind mapped and simulated against its RTL, and a constant output, a latch, a flop with no reset, a clock leaf past the end of its bus (x), a floating reset (z) and undefined outputs, which must each stop it.
+Yosys (`flow/synth.tcl`) maps the flops onto DFFR_X1 with `dfflibmap`, the logic with `abc -g AND,XOR,MUX`, and then ABC's gates onto our cells with `flow/cells_map.v`. `dfflibmap` may not use SDFFR_X1, so the scan flop stands only where the RTL instantiates it. There is no AND cell, so an AND becomes a MUX2_X1 with A on both S and A0. The release flops, the divider and its copy, the load tree, the select flops and the lane are instantiated in the RTL too, because Yosys would otherwise merge equal flops or put an inverter into the decode. The build stops if any cell is left unmapped or a constant, x or z bit drives a cell pin or an output port, and it names each such pin. `tests/test_synthesis.py` runs the same script on small cases: every gate kind mapped and simulated against its RTL, and a constant output, a latch, a flop with no reset, a clock leaf past the end of its bus (x), a floating reset (z) and undefined outputs, which must each stop it.
 
 ## Place and route
 
@@ -65,13 +68,16 @@ Sign-off takes our site, tracks, pitches and units as given, so `tests/test_plat
 
 ## Testbench
 
-`benches/central_block_tb.sv` is one testbench for Verilator and Icarus. It drives FCLK at 0.8 ns (or the `+period_ns` that sign-off passes) and CLK at 20 ns, and compares DATA and SO with the model's streams, which it reads from `tests/cases/central_block/`. `python -m obt.block_model` (`make streams`) writes those files from the cycle model `obt.block_model`, and a test holds the committed files equal to a fresh write:
+`benches/central_block_tb.sv` is one testbench for Verilator and Icarus. It drives FCLK at 0.8 ns (or the `+period_ns` that sign-off passes) and CLK at 20 ns, drives SI and SE from streams that the model writes, and compares DATA and SO with the model's streams. It reads them all from `tests/cases/central_block/`. `python -m obt.block_model` (`make streams`) writes those files from the cycle model `obt.block_model`, and a test holds the committed files equal to a fresh write:
 
 | file | contents |
 |---|---|
 | `si.mem` | SI at CLK edges 1 to 256: eight ones, then a fixed pseudo-random sequence (seed 7) |
+| `se.mem` | SE at those edges: high on edges 97 to 160, low on the others |
 | `so.mem` | SO after each of those edges |
 | `data.mem` | DATA after FCLK edges 1 to 6,500 |
+
+SI and SE change on the falling edge of CLK. SE is high for one whole turn of the ring, long after the first shift's bit has left SO, so SO after edges 160 to 223 repeats SO after edges 96 to 159 in place of SI from edges 97 to 160; 28 of those 64 bits differ from what SI would have given, and after edge 223 SO carries SI again. Both runs use the same streams. A stream that is short, or holds an entry other than 0 or 1, stops the bench before the first reset; an x on SE would otherwise pass unseen wherever SI and the last stage agree.
 
 Each output is read just before the rising edge of its clock, so it holds the value after the previous edge. Every edge from 2 ns after RST_N falls is judged, DATA before the first load included, because with cell delays the reset takes four flops and two inverter pairs to reach DATA. The run holds two reset phases of 256 CLK edges, and the second reset comes while every register holds data, so a register that misses its reset changes the outputs. In the run `+test=workload` the second reset is 25 ns long across CLK and FCLK edges. In the run `+short_reset` it is the 1 ns minimum, which no CLK edge sees, so a CLK synchroniser flop that missed its reset would carry its value through. The bench numbers CLK edges afresh after each release, so in every reset phase of both runs SI is one at edge 3 and at edge 4, the first shift: a release one CLK edge early or late changes SO once, after edge 66 or 67. The bench has a watchdog at 12 us, writes no file and ends with BENCH PASS or BENCH FAIL.
 
@@ -81,7 +87,7 @@ Each output is read just before the rising edge of its clock, so it holds the va
 
 `signoff/central_block.toml` includes the locked `signoff/central_block.limits.toml` (clocks, uncertainty, port budgets, RST_N as an asynchronous reset, 200 planned cells) and sets our variant platform: the kit's technology LEF with our LEF, our cell GDS for DRC and our schematics for LVS, and our Liberty at each corner. `designs/central_block.json` names the RTL, the testbench and its data, and the constraints `flow/central_block.sdc`. The RTL instantiates our cells, so the configuration names their Verilog models for simulation.
 
-The constraints follow the limits: FCLK 0.8 ns and CLK 20 ns with their uncertainty, 5% derates early and late, INV_X1 as the driver of every input and 10 fF on every output, and port delays counted from the mean clock arrival. The exceptions, each with its reason in the file:
+The constraints follow the limits: FCLK 0.8 ns and CLK 20 ns with their uncertainty, 5% derates early and late, INV_X1 as the driver of every input and 10 fF on every output, and port delays counted from the mean clock arrival. SI and SE, which both feed the scan stage, arrive 1 to 5 ns after CLK, the 5% and 25% of CLK's period that the locked port budget sets. The exceptions, each with its reason in the file:
 
 | exception | reason |
 |---|---|
@@ -96,27 +102,27 @@ Three planted faults patch the RTL, and the block's `faults` check must see the 
 
 ## Results
 
-From `signoff run signoff/central_block.toml` in the CI run (`bash .ci/run`) on a clean clone at 9ae2331, whose block sign-off step took 60 s and 308 core-seconds, after `make blocks` (synthesis 1 s, place and route 11 s). Its figures equal those of `runs/signoff.csv`, which the `record` check compared:
+From `signoff run signoff/central_block.toml --record` (signoff 1.6c, three cores) on the working tree over a62d2f2, with the Liberty and Verilog of twelve cells from `make lib` in `views/`, after `make blocks`. The run wrote these figures to `runs/signoff.csv`, so its `record` check compared nothing:
 
 | item | value |
 |---|---|
-| verdict | SIGNOFF OPEN: 28 checks pass, mutants open (pending), five not applicable |
-| cells | 112 DFFR_X1, 44 INV_X1, 15 MUX2_X1, 8 XOR2_X1, 4 BUF_X8, 3 INV_X4, 1 TIEHI, 1 TIELO, 42 TAP, 296 FILL_X4 and 187 FILL_X1 |
-| die, core | 115.20 × 115.92 um, 11,176.70 um² |
-| cells other than TAP and fillers | 7,758.37 um², 69.4% of the core |
-| worst setup slack between registers | slow +39 ps (FCLK synchroniser into a release flop's D), typical +311 ps, fast +469 ps |
-| load decode, setup | slow +42 ps, typical +316 ps, fast +476 ps |
-| worst hold slack between registers | slow +158 ps, typical +80 ps, fast +35 ps (each from chain stage 32 to 33, across two CLK leaves) |
-| DATA output setup | slow +14 ps, typical +219 ps, fast +341 ps |
-| clock slew | 133 ps at the typical corner (limit 150) |
-| power | 1.98 mW on the workload at the typical corner, IR drop 0.38% |
+| verdict | SIGNOFF OPEN: 27 checks pass, mutants open (pending), six not applicable |
+| cells | 111 DFFR_X1, 1 SDFFR_X1, 44 INV_X1, 15 MUX2_X1, 8 XOR2_X1, 5 BUF_X8, 3 INV_X4, 1 TIEHI, 1 TIELO, 42 TAP, 299 FILL_X4 and 176 FILL_X1 |
+| die, core | 115.68 × 115.92 um, 11,227.51 um² |
+| cells other than TAP and fillers | 7,806.76 um², 69.5% of the core |
+| worst setup slack between registers | slow +32 ps (load decode, first divider stage into the load root), typical +313 ps, fast +473 ps |
+| worst recovery slack | slow +29 ps (FCLK release flop into a load branch's RN), typical +295 ps, fast +456 ps |
+| worst hold slack between registers | slow +182 ps, typical +96 ps, fast +44 ps (each from chain stage 47 to 48, across two CLK leaves) |
+| DATA output setup | slow +49 ps, typical +238 ps, fast +348 ps |
+| clock slew | 147 ps at the typical corner (limit 150) |
+| power | 2.24 mW on the workload at the typical corner, IR drop 0.37% |
 | coverage | 100% of 23 lines and 10 branches |
-| mutants | 26 of 30 over all modules, 12 of 20 in control logic (bar 14) |
+| mutants | 28 of 30 over all modules, 11 of 20 in control logic (bar 14) |
 | faults | lfsr_tap_moved, staggered_select and csync_one_stage make the bench fail |
-| routing, DRC, LVS | no violation; LVS compared 713 instances and 306 nets |
+| routing, DRC, LVS | no violation; LVS compared 706 instances and 308 nets |
 
-DATA's output path is now the block's worst. At the slow corner the port's BUF_X8 takes 133 ps into the output's 10 fF and wire, where the INV_X1 pair that it replaced left +49 ps, and the path keeps +14 ps. BUF_X8 is sized for the 37 to 39 fF of the output pad that it drives on the die (`benches/pad_driver.py`), so a light load shows its fixed delay. The new survivor among all mutants is TIELO's zero stuck at one on the last lane stage, which cannot reach DATA before the next load.
+The new Liberty, in which DFFR_X1's flop core is resized for a faster QN, gives the flop a slower Q and a longer setup time, and the FCLK domain lost most of its margin at the slow corner. Two changes of the RTL that keep its function hold it positive: the FCLK release flops take D from TIEHI, and the decode takes A0 from TIELO. Before them the same sign-off failed at the slow corner by 129 ps (the FCLK synchroniser into the release flops' D) and then by 5 ps (the decode). The scan stage's own paths have more than 14 ns of setup slack and at least +125 ps of hold slack from the last stage into its SI. The clock slew at the typical corner rose from 133 ps in the previous results to 147 ps, 3 ps inside the limit.
 
 ## Not checked here
 
-The Icarus run uses one delay a cell arc and no wire delay, so it proves function, not timing, which the block's timing checks cover. Sign-off's `routed` check of the library configuration does not judge metal density, and neither configuration fills the block. The mutant check is open: eight lost resets of single shift-chain stages survive (`central_block:mutants:control`), although none can change an output, because a stage takes its reset predecessor's zero on the first CLK edge while the release flops hold its successor in reset. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its single net.
+The Icarus run uses one delay a cell arc and no wire delay, so it proves function, not timing, which the block's timing checks cover. Sign-off's `routed` check of the library configuration does not judge metal density, and neither configuration fills the block. The mutant check is open: in the control draw nine lost resets of single shift-chain stages survive (`central_block:mutants:control`), although none can change an output, because a stage takes its reset predecessor's zero on the first CLK edge while the release flops hold its successor in reset. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its single net.

@@ -31,8 +31,8 @@ MP9 S CP N6 VDD sg13_lv_pmos w=0.60u l=0.13u m=1
 MP10 N6 T VDD VDD sg13_lv_pmos w=0.60u l=0.13u m=1
 MP11 N6 RN VDD VDD sg13_lv_pmos w=0.60u l=0.13u m=1
 * outputs
-MN12 Q S VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=1
-MP12 Q S VDD VDD sg13_lv_pmos w=0.80u l=0.13u m=1
+MN12 Q S VSS VSS sg13_lv_nmos w=0.64u l=0.13u m=1
+MP12 Q S VDD VDD sg13_lv_pmos w=1.18u l=0.13u m=1
 MN13 QN T VSS VSS sg13_lv_nmos w=1.50u l=0.13u m=1
 MP13 QN T VDD VDD sg13_lv_pmos w=1.94u l=0.13u m=1
 .ENDS

@@ -23,8 +23,8 @@ CELLS = {
     "XOR2_X1": ("XOR2", {"wn_nor": 0.42, "wp_nor": 0.84, "wn_aoi": 0.74, "wp_aoi": 1.12}),
     "DFFR_X1": ("DFFR", {"wn_clock": 1.18, "wp_clock": 1.18, "wn_input": 0.57, "wp_input": 0.42, "wn_nand": 0.76,
                          "wp_nand": 0.76, "wn_master": 0.42, "wp_master": 0.42, "wn_pass": 1.30, "wp_pass": 1.18,
-                         "wn_slave": 1.18, "wp_slave": 1.18, "wn_hold": 0.30, "wp_hold": 0.60, "wn_q": 0.50,
-                         "wp_q": 0.80, "wn_qn": 1.50, "wp_qn": 1.94}),
+                         "wn_slave": 1.18, "wp_slave": 1.18, "wn_hold": 0.30, "wp_hold": 0.60, "wn_q": 0.64,
+                         "wp_q": 1.18, "wn_qn": 1.50, "wp_qn": 1.94}),
     "MUX2_X1": ("MUX2", {"wn": 0.74, "wp": 1.12, "wn_sel": 0.57, "wp_sel": 0.64, "wn_out": 0.74, "wp_out": 1.12}),
     "TIEHI": ("TIE", {"high": True, "wn": 0.42, "wp": 1.12}),
     "TIELO": ("TIE", {"high": False, "wn": 0.74, "wp": 0.42}),
@@ -33,7 +33,7 @@ CELLS = {
                            "wp_mux": 1.12, "wn_clock": 1.18, "wp_clock": 1.18, "wn_input": 0.57, "wp_input": 0.42,
                            "wn_nand": 0.76, "wp_nand": 0.76, "wn_master": 0.42, "wp_master": 0.42, "wn_pass": 1.30,
                            "wp_pass": 1.18, "wn_slave": 1.18, "wp_slave": 1.18, "wn_hold": 0.30, "wp_hold": 0.60,
-                           "wn_q": 0.50, "wp_q": 0.80, "wn_qn": 1.50, "wp_qn": 1.94}),
+                           "wn_q": 0.64, "wp_q": 1.18, "wn_qn": 1.50, "wp_qn": 1.94}),
 }
 
 

@@ -17,7 +17,7 @@ ROLES = {
     "pass": ("wn_pass", "wp_pass", "MN7 / MP7", 1.30, 1.18),
     "slave": ("wn_slave", "wp_slave", "MN8 / MP8", 1.18, 1.18),
     "hold": ("wn_hold", "wp_hold", "MN9 MN10 MN11 / MP9 MP10 MP11", 0.30, 0.60),
-    "q": ("wn_q", "wp_q", "MN12 / MP12", 0.50, 0.80),
+    "q": ("wn_q", "wp_q", "MN12 / MP12", 0.64, 1.18),
     "qn": ("wn_qn", "wp_qn", "MN13 / MP13", 1.50, 1.94),
 }
 

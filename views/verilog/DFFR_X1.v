@@ -21,18 +21,18 @@ module DFFR_X1 (D, CLK, RN, Q, QN);
   assign QN = ~state;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2995, 0.2951);
-    (negedge RN => (Q +: 1'b0)) = (0.3619, 0.3619);
-    (posedge CLK => (QN -: D)) = (0.2453, 0.2644);
-    (negedge RN => (QN +: 1'b1)) = (0.3027, 0.3027);
-    $setuphold(posedge CLK, posedge D, 0.01182, 0.01684);
-    $setuphold(posedge CLK, negedge D, 0.03366, -0.01372);
-    $recrem(posedge RN, posedge CLK, -0.04872, 0.04972);
+    (posedge CLK => (Q +: D)) = (0.2687, 0.2799);
+    (negedge RN => (Q +: 1'b0)) = (0.3496, 0.3496);
+    (posedge CLK => (QN -: D)) = (0.2508, 0.2678);
+    (negedge RN => (QN +: 1'b1)) = (0.3111, 0.3111);
+    $setuphold(posedge CLK, posedge D, 0.01259, 0.01684);
+    $setuphold(posedge CLK, negedge D, 0.03366, -0.01425);
+    $recrem(posedge RN, posedge CLK, -0.04716, 0.05016);
     // Yosys refuses $width; simulators read the pulse widths
     `ifndef YOSYS
-    $width(posedge CLK, 0.1236);
+    $width(posedge CLK, 0.1272);
     $width(negedge CLK, 0.1502);
-    $width(negedge RN, 0.2133);
+    $width(negedge RN, 0.2214);
     `endif
   endspecify
 endmodule

@@ -23,22 +23,22 @@ module SDFFR_X1 (D, SI, SE, CLK, RN, Q, QN);
   assign QN = ~state;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3004, 0.2945);
-    (negedge RN => (Q +: 1'b0)) = (0.3619, 0.3619);
-    (posedge CLK => (QN -: D)) = (0.2448, 0.2653);
-    (negedge RN => (QN +: 1'b1)) = (0.3027, 0.3027);
-    $setuphold(posedge CLK &&& !SE, posedge D, 0.1347, -0.09962);
-    $setuphold(posedge CLK &&& !SE, negedge D, 0.1587, -0.1385);
-    $setuphold(posedge CLK &&& SE, posedge SI, 0.1333, -0.09749);
-    $setuphold(posedge CLK &&& SE, negedge SI, 0.1559, -0.1374);
-    $setuphold(posedge CLK, posedge SE, 0.1931, -0.09819);
-    $setuphold(posedge CLK, negedge SE, 0.1839, -0.1388);
-    $recrem(posedge RN, posedge CLK, -0.04291, 0.04391);
+    (posedge CLK => (Q +: D)) = (0.2696, 0.2793);
+    (negedge RN => (Q +: 1'b0)) = (0.3496, 0.3496);
+    (posedge CLK => (QN -: D)) = (0.2504, 0.2687);
+    (negedge RN => (QN +: 1'b1)) = (0.3111, 0.3111);
+    $setuphold(posedge CLK &&& !SE, posedge D, 0.1362, -0.09766);
+    $setuphold(posedge CLK &&& !SE, negedge D, 0.1585, -0.1372);
+    $setuphold(posedge CLK &&& SE, posedge SI, 0.1348, -0.09728);
+    $setuphold(posedge CLK &&& SE, negedge SI, 0.157, -0.1373);
+    $setuphold(posedge CLK, posedge SE, 0.1948, -0.09802);
+    $setuphold(posedge CLK, negedge SE, 0.1851, -0.1376);
+    $recrem(posedge RN, posedge CLK, -0.04141, 0.04426);
     // Yosys refuses $width; simulators read the pulse widths
     `ifndef YOSYS
-    $width(posedge CLK, 0.1235);
-    $width(negedge CLK, 0.1594);
-    $width(negedge RN, 0.2133);
+    $width(posedge CLK, 0.1272);
+    $width(negedge CLK, 0.1584);
+    $width(negedge RN, 0.2214);
     `endif
   endspecify
 endmodule

@@ -102,7 +102,7 @@ Three planted faults patch the RTL, and the block's `faults` check must see the 
 
 ## Results
 
-From `signoff run signoff/central_block.toml --record` (signoff 1.6c, three cores) on the working tree over a62d2f2, with the Liberty and Verilog of twelve cells from `make lib` in `views/`, after `make blocks`. The run wrote these figures to `runs/signoff.csv`, so its `record` check compared nothing:
+From `signoff run signoff/central_block.toml --record` (signoff 1.6c) on the working tree over 81a5761 with DFFR_X1's final widths, the tree that was then committed as the next commit, with the Liberty and Verilog of twelve cells from `make lib` in `views/`, after `make blocks`. The run wrote these figures to `runs/signoff.csv`, so its `record` check compared nothing:
 
 | item | value |
 |---|---|
@@ -110,18 +110,18 @@ From `signoff run signoff/central_block.toml --record` (signoff 1.6c, three core
 | cells | 111 DFFR_X1, 1 SDFFR_X1, 44 INV_X1, 15 MUX2_X1, 8 XOR2_X1, 5 BUF_X8, 3 INV_X4, 1 TIEHI, 1 TIELO, 42 TAP, 299 FILL_X4 and 176 FILL_X1 |
 | die, core | 115.68 × 115.92 um, 11,227.51 um² |
 | cells other than TAP and fillers | 7,806.76 um², 69.5% of the core |
-| worst setup slack between registers | slow +32 ps (load decode, first divider stage into the load root), typical +313 ps, fast +473 ps |
-| worst recovery slack | slow +29 ps (FCLK release flop into a load branch's RN), typical +295 ps, fast +456 ps |
-| worst hold slack between registers | slow +182 ps, typical +96 ps, fast +44 ps (each from chain stage 47 to 48, across two CLK leaves) |
-| DATA output setup | slow +49 ps, typical +238 ps, fast +348 ps |
+| worst setup slack between registers | slow +57 ps (load decode, first divider stage into the load root), typical +326 ps, fast +483 ps |
+| worst recovery slack | slow +142 ps (FCLK release flop into a load branch's RN), typical +369 ps, fast +501 ps |
+| worst hold slack between registers | slow +155 ps, typical +79 ps, fast +33 ps (each from chain stage 46 to 47, across two CLK leaves) |
+| DATA output setup | slow +65 ps, typical +246 ps, fast +357 ps |
 | clock slew | 147 ps at the typical corner (limit 150) |
-| power | 2.24 mW on the workload at the typical corner, IR drop 0.37% |
+| power | 2.26 mW on the workload at the typical corner, IR drop 0.37% |
 | coverage | 100% of 23 lines and 10 branches |
 | mutants | 28 of 30 over all modules, 11 of 20 in control logic (bar 14) |
 | faults | lfsr_tap_moved, staggered_select and csync_one_stage make the bench fail |
 | routing, DRC, LVS | no violation; LVS compared 706 instances and 308 nets |
 
-The new Liberty, in which DFFR_X1's flop core is resized for a faster QN, gives the flop a slower Q and a longer setup time, and the FCLK domain lost most of its margin at the slow corner. Two changes of the RTL that keep its function hold it positive: the FCLK release flops take D from TIEHI, and the decode takes A0 from TIELO. Before them the same sign-off failed at the slow corner by 129 ps (the FCLK synchroniser into the release flops' D) and then by 5 ps (the decode). The scan stage's own paths have more than 14 ns of setup slack and at least +125 ps of hold slack from the last stage into its SI. The clock slew at the typical corner rose from 133 ps in the previous results to 147 ps, 3 ps inside the limit.
+DFFR_X1's flop core was resized for a faster QN in two steps. With the first widths (a Q inverter of 0.50 and 0.80 um) the flop's Q was slower and its setup longer, and the FCLK domain failed at the slow corner by 129 ps (the FCLK synchroniser into the release flops' D) and then by 5 ps (the decode). Two changes of the RTL that keep its function hold it positive: the FCLK release flops take D from TIEHI, and the decode takes A0 from TIELO. The final widths give the Q inverter 0.64 and 1.18 um again, for the bit-rate path (`doc/central_cells.md`), and the worst setup slack at the slow corner is then +57 ps. The scan stage's own paths have more than 14 ns of setup slack and at least +125 ps of hold slack from the last stage into its SI, in the sign-off run with the first widths. The clock slew at the typical corner rose from 133 ps before the resize to 147 ps, 3 ps inside the limit, because DFFR_X1's CLK pin grew from 3.52 to 4.12 fF at that corner with the clock inverters' NMOS (0.80 to 1.18 um).
 
 ## Not checked here
 

@@ -17,7 +17,7 @@ RN low pulls MB high in the master and S high in the slave NAND, so Q = 0 and QN
 | pass | MN7 MP7 | 1.30 | 1.18 | MB to S, open while CLK is high |
 | slave | MN8 MP8 | 1.18 | 1.18 | T = !S |
 | hold | MN9 to MN11, MP9 to MP11 | 0.30 | 0.60 | S = !(T & RN) while CLK is low |
-| q | MN12 MP12 | 0.50 | 0.80 | Q = !S |
+| q | MN12 MP12 | 0.64 | 1.18 | Q = !S |
 | qn | MN13 MP13 | 1.50 | 1.94 | QN = !T |
 
 The roles are those of the PCell's width parameters, so one width serves every device of a role.

@@ -78,7 +78,7 @@ The LEF writer (`python -m obt.lef`) gives every input pin the gate area that it
 | DFFR_X1 | D | | 0.3366 |
 | DFFR_X1 | CLK | 0.3068 | |
 | DFFR_X1 | RN | 0.3146 | |
-| DFFR_X1 | Q | | 0.442 |
+| DFFR_X1 | Q | | 0.6188 |
 | DFFR_X1 | QN | | 1.1696 |
 | INV_X4 | A | 0.975 | |
 | INV_X4 | Y | | 1.8 |

@@ -16,6 +16,7 @@ This page sets each of our cells beside the nearest cell of the kit's sg13g2_std
 | TIELO | sg13g2_tielo | LO = L_LO |
 | FILL_X1 | sg13g2_fill_1 | area only |
 | FILL_X4 | sg13g2_fill_4 | area only |
+| SDFFR_X1 | sg13g2_sdfrbp_1 | D = D, SI = SCD, SE = SCE, CLK = CLK, RN = RESET_B, Q = Q, QN = Q_N |
 
 The load is 4 times the `capacitance` of sg13g2_inv_1 pin A in the kit's Liberty of the same corner:
 
@@ -25,7 +26,7 @@ The load is 4 times the `capacitance` of sg13g2_inv_1 pin A in the kit's Liberty
 | slow_1p08V_125C | 2.70 | 10.8 |
 | fast_1p32V_m40C | 3.06 | 12.2 |
 
-The like-for-like leakage in each corner's leakage section is not read from the Liberty files but from `runs/leakage.csv`, written by benches/leakage.py --jobs 4, from ngspice operating points of the extracted netlists.
+The like-for-like leakage in each corner's leakage section is not read from the Liberty files but from `runs/leakage.csv`, written by benches/leakage.py --jobs 3 --out runs/leakage.csv, from ngspice operating points of the extracted netlists.
 
 A ratio is ours over the kit's, so a ratio above 1 means that our figure is the larger. Where an arc has several timing groups, one for each state of the other inputs, the figure is the largest over the groups. The ratio is left out (—) where a figure is negative or the kit's is zero.
 
@@ -46,6 +47,7 @@ Every corner's Liberty gives the same area.
 | TIELO | 7.26 | 7.26 | 1.00 |
 | FILL_X1 | 2.42 | 1.81 | 1.33 |
 | FILL_X4 | 9.68 | 7.26 | 1.33 |
+| SDFFR_X1 | 84.7 | 68.9 | 1.23 |
 
 ## typ_1p20V_25C
 
@@ -67,16 +69,22 @@ Input slew 96.6 ps, load 11.5 fF.
 | MUX2_X1 | A1 → Y | fall | 159 | 164 | 0.971 |
 | MUX2_X1 | S → Y | rise | 194 | 181 | 1.07 |
 | MUX2_X1 | S → Y | fall | 195 | 203 | 0.963 |
-| DFFR_X1 | CLK → Q | rise | 230 | 255 | 0.900 |
-| DFFR_X1 | CLK → Q | fall | 233 | 234 | 0.996 |
-| DFFR_X1 | CLK → QN | rise | 311 | 211 | 1.47 |
-| DFFR_X1 | CLK → QN | fall | 325 | 227 | 1.43 |
-| DFFR_X1 | RN → Q | fall | 311 | 309 | 1.01 |
-| DFFR_X1 | RN → QN | rise | 396 | 286 | 1.39 |
+| DFFR_X1 | CLK → Q | rise | 223 | 255 | 0.875 |
+| DFFR_X1 | CLK → Q | fall | 227 | 234 | 0.968 |
+| DFFR_X1 | CLK → QN | rise | 232 | 211 | 1.10 |
+| DFFR_X1 | CLK → QN | fall | 252 | 227 | 1.11 |
+| DFFR_X1 | RN → Q | fall | 290 | 309 | 0.938 |
+| DFFR_X1 | RN → QN | rise | 293 | 286 | 1.03 |
 | INV_X4 | A → Y | rise | 43.8 | 41.9 | 1.04 |
 | INV_X4 | A → Y | fall | 41.2 | 41.7 | 0.989 |
 | BUF_X8 | A → Y | rise | 85.3 | 97.8 | 0.872 |
 | BUF_X8 | A → Y | fall | 91.8 | 104 | 0.883 |
+| SDFFR_X1 | CLK → Q | rise | 224 | 256 | 0.876 |
+| SDFFR_X1 | CLK → Q | fall | 226 | 234 | 0.965 |
+| SDFFR_X1 | CLK → QN | rise | 232 | 209 | 1.11 |
+| SDFFR_X1 | CLK → QN | fall | 253 | 222 | 1.14 |
+| SDFFR_X1 | RN → Q | fall | 290 | 310 | 0.936 |
+| SDFFR_X1 | RN → QN | rise | 293 | 284 | 1.03 |
 
 ### Output transition
 
@@ -94,16 +102,22 @@ Input slew 96.6 ps, load 11.5 fF.
 | MUX2_X1 | A1 → Y | fall | 58.0 | 60.3 | 0.962 |
 | MUX2_X1 | S → Y | rise | 62.7 | 61.4 | 1.02 |
 | MUX2_X1 | S → Y | fall | 55.1 | 54.1 | 1.02 |
-| DFFR_X1 | CLK → Q | rise | 69.2 | 59.0 | 1.17 |
-| DFFR_X1 | CLK → Q | fall | 69.7 | 45.4 | 1.53 |
-| DFFR_X1 | CLK → QN | rise | 81.2 | 66.7 | 1.22 |
-| DFFR_X1 | CLK → QN | fall | 69.9 | 66.3 | 1.06 |
-| DFFR_X1 | RN → Q | fall | 91.8 | 45.2 | 2.03 |
-| DFFR_X1 | RN → QN | rise | 84.6 | 66.0 | 1.28 |
+| DFFR_X1 | CLK → Q | rise | 71.8 | 59.0 | 1.22 |
+| DFFR_X1 | CLK → Q | fall | 77.9 | 45.4 | 1.72 |
+| DFFR_X1 | CLK → QN | rise | 41.1 | 66.7 | 0.615 |
+| DFFR_X1 | CLK → QN | fall | 31.6 | 66.3 | 0.477 |
+| DFFR_X1 | RN → Q | fall | 89.7 | 45.2 | 1.98 |
+| DFFR_X1 | RN → QN | rise | 43.6 | 66.0 | 0.661 |
 | INV_X4 | A → Y | rise | 34.0 | 33.2 | 1.02 |
 | INV_X4 | A → Y | fall | 27.9 | 28.0 | 0.998 |
 | BUF_X8 | A → Y | rise | 19.0 | 23.1 | 0.823 |
 | BUF_X8 | A → Y | fall | 19.6 | 22.7 | 0.862 |
+| SDFFR_X1 | CLK → Q | rise | 71.9 | 59.5 | 1.21 |
+| SDFFR_X1 | CLK → Q | fall | 77.8 | 45.7 | 1.70 |
+| SDFFR_X1 | CLK → QN | rise | 41.1 | 65.9 | 0.624 |
+| SDFFR_X1 | CLK → QN | fall | 31.6 | 65.0 | 0.486 |
+| SDFFR_X1 | RN → Q | fall | 89.6 | 45.6 | 1.97 |
+| SDFFR_X1 | RN → QN | rise | 43.6 | 65.2 | 0.669 |
 
 ### Setup and hold
 
@@ -111,24 +125,35 @@ Data and clock slew 96.6 ps; each figure is the larger of the rising and falling
 
 | cell | check | ours (ps) | kit (ps) | ours/kit |
 |---|---|---|---|---|
-| DFFR_X1 | setup of D to rising CLK | 25.5 | 126 | 0.203 |
-| DFFR_X1 | hold of D to rising CLK | 26.9 | -40.8 | — |
+| DFFR_X1 | setup of D to rising CLK | 33.7 | 126 | 0.268 |
+| DFFR_X1 | hold of D to rising CLK | 16.8 | -40.8 | — |
+| SDFFR_X1 | setup of D to rising CLK | 159 | 221 | 0.718 |
+| SDFFR_X1 | hold of D to rising CLK | -97.7 | -145 | — |
+| SDFFR_X1 | setup of SI to rising CLK | 157 | 221 | 0.711 |
+| SDFFR_X1 | hold of SI to rising CLK | -97.3 | -143 | — |
+| SDFFR_X1 | setup of SE to rising CLK | 195 | 227 | 0.860 |
+| SDFFR_X1 | hold of SE to rising CLK | -98.0 | -149 | — |
 
 ### Input capacitance
 
 | cell | pin | ours (fF) | kit (fF) | ours/kit |
 |---|---|---|---|---|
 | INV_X1 | A | 3.19 | 2.87 | 1.11 |
-| XOR2_X1 | A | 5.03 | 5.75 | 0.876 |
-| XOR2_X1 | B | 5.34 | 5.14 | 1.04 |
+| XOR2_X1 | A | 5.01 | 5.75 | 0.872 |
+| XOR2_X1 | B | 5.32 | 5.14 | 1.04 |
 | MUX2_X1 | A0 | 3.46 | 2.78 | 1.24 |
 | MUX2_X1 | A1 | 3.73 | 2.88 | 1.29 |
-| MUX2_X1 | S | 6.48 | 5.05 | 1.28 |
-| DFFR_X1 | D | 7.65 | 1.55 | 4.94 |
-| DFFR_X1 | CLK | 3.52 | 2.80 | 1.26 |
-| DFFR_X1 | RN | 4.98 | 5.13 | 0.970 |
+| MUX2_X1 | S | 6.46 | 5.05 | 1.28 |
+| DFFR_X1 | D | 7.62 | 1.55 | 4.92 |
+| DFFR_X1 | CLK | 4.12 | 2.80 | 1.47 |
+| DFFR_X1 | RN | 4.97 | 5.13 | 0.969 |
 | INV_X4 | A | 11.9 | 11.2 | 1.06 |
 | BUF_X8 | A | 8.08 | 8.57 | 0.943 |
+| SDFFR_X1 | D | 3.46 | 2.77 | 1.25 |
+| SDFFR_X1 | SI | 3.73 | 2.89 | 1.29 |
+| SDFFR_X1 | SE | 6.46 | 4.84 | 1.33 |
+| SDFFR_X1 | CLK | 4.13 | 2.94 | 1.41 |
+| SDFFR_X1 | RN | 4.97 | 5.11 | 0.974 |
 
 ### Leakage
 
@@ -139,11 +164,12 @@ The Liberty figures below are each file's cell_leakage_power as shipped. Ours is
 | INV_X1 | 58.0 | 63.0 | 0.921 |
 | XOR2_X1 | 154 | 185 | 0.834 |
 | MUX2_X1 | 227 | 246 | 0.920 |
-| DFFR_X1 | 413 | 567 | 0.729 |
+| DFFR_X1 | 576 | 567 | 1.02 |
 | INV_X4 | 236 | 252 | 0.937 |
 | BUF_X8 | 629 | 693 | 0.908 |
 | TIEHI | 14.8 | 58.1 | 0.255 |
 | TIELO | 18.6 | 57.8 | 0.321 |
+| SDFFR_X1 | 803 | 825 | 0.973 |
 
 The like-for-like table runs both cells' netlists at the same states in one ngspice and by one definition. Each figure is the mean over the states of the power of the VDD supply alone, of the input sources held high, or of both together, which is our Liberty's definition.
 
@@ -158,9 +184,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | MUX2_X1 | VDD supply | 188 | 186 | 1.01 |
 | MUX2_X1 | input sources held high | 38.9 | 38.5 | 1.01 |
 | MUX2_X1 | both, our Liberty's definition | 227 | 225 | 1.01 |
-| DFFR_X1 | VDD supply | 363 | 470 | 0.772 |
-| DFFR_X1 | input sources held high | 50.2 | 37.6 | 1.33 |
-| DFFR_X1 | both, our Liberty's definition | 413 | 508 | 0.814 |
+| DFFR_X1 | VDD supply | 521 | 470 | 1.11 |
+| DFFR_X1 | input sources held high | 55.0 | 37.6 | 1.46 |
+| DFFR_X1 | both, our Liberty's definition | 576 | 508 | 1.13 |
 | INV_X4 | VDD supply | 183 | 183 | 0.998 |
 | INV_X4 | input sources held high | 53.3 | 49.0 | 1.09 |
 | INV_X4 | both, our Liberty's definition | 236 | 232 | 1.02 |
@@ -173,6 +199,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | TIELO | VDD supply | 18.6 | 54.3 | 0.342 |
 | TIELO | input sources held high | 0 | 0 | — |
 | TIELO | both, our Liberty's definition | 18.6 | 54.3 | 0.342 |
+| SDFFR_X1 | VDD supply | 722 | 653 | 1.10 |
+| SDFFR_X1 | input sources held high | 80.9 | 72.5 | 1.12 |
+| SDFFR_X1 | both, our Liberty's definition | 803 | 726 | 1.11 |
 
 The current into an input held low, gate leakage and leakage through any transistor whose source or drain the input drives, flows through the cell into the input's source at 0 V. What the VDD supply spends on it is in the VDD supply row, and the input's source spends nothing. Its mean over the states:
 
@@ -181,11 +210,12 @@ The current into an input held low, gate leakage and leakage through any transis
 | INV_X1 | 7.90 | 7.90 | 1.00 |
 | XOR2_X1 | 23.9 | 25.8 | 0.928 |
 | MUX2_X1 | 23.8 | 23.0 | 1.03 |
-| DFFR_X1 | 23.4 | 15.2 | 1.54 |
+| DFFR_X1 | 24.4 | 15.2 | 1.61 |
 | INV_X4 | 32.5 | 31.6 | 1.03 |
 | BUF_X8 | 21.7 | 23.7 | 0.915 |
 | TIEHI | 0 | 0 | — |
 | TIELO | 0 | 0 | — |
+| SDFFR_X1 | 38.1 | 35.7 | 1.07 |
 
 ## slow_1p08V_125C
 
@@ -207,16 +237,22 @@ Input slew 96.6 ps, load 10.8 fF.
 | MUX2_X1 | A1 → Y | fall | 234 | 235 | 0.997 |
 | MUX2_X1 | S → Y | rise | 289 | 267 | 1.08 |
 | MUX2_X1 | S → Y | fall | 292 | 302 | 0.969 |
-| DFFR_X1 | CLK → Q | rise | 346 | 378 | 0.917 |
-| DFFR_X1 | CLK → Q | fall | 349 | 351 | 0.995 |
-| DFFR_X1 | CLK → QN | rise | 475 | 311 | 1.53 |
-| DFFR_X1 | CLK → QN | fall | 504 | 332 | 1.52 |
-| DFFR_X1 | RN → Q | fall | 478 | 461 | 1.04 |
-| DFFR_X1 | RN → QN | rise | 620 | 421 | 1.47 |
+| DFFR_X1 | CLK → Q | rise | 335 | 378 | 0.888 |
+| DFFR_X1 | CLK → Q | fall | 338 | 351 | 0.964 |
+| DFFR_X1 | CLK → QN | rise | 348 | 311 | 1.12 |
+| DFFR_X1 | CLK → QN | fall | 385 | 332 | 1.16 |
+| DFFR_X1 | RN → Q | fall | 442 | 461 | 0.960 |
+| DFFR_X1 | RN → QN | rise | 450 | 421 | 1.07 |
 | INV_X4 | A → Y | rise | 59.8 | 57.8 | 1.04 |
 | INV_X4 | A → Y | fall | 55.7 | 56.7 | 0.982 |
 | BUF_X8 | A → Y | rise | 114 | 134 | 0.849 |
 | BUF_X8 | A → Y | fall | 123 | 140 | 0.878 |
+| SDFFR_X1 | CLK → Q | rise | 337 | 378 | 0.890 |
+| SDFFR_X1 | CLK → Q | fall | 337 | 351 | 0.961 |
+| SDFFR_X1 | CLK → QN | rise | 347 | 307 | 1.13 |
+| SDFFR_X1 | CLK → QN | fall | 386 | 325 | 1.19 |
+| SDFFR_X1 | RN → Q | fall | 442 | 461 | 0.959 |
+| SDFFR_X1 | RN → QN | rise | 450 | 417 | 1.08 |
 
 ### Output transition
 
@@ -234,16 +270,22 @@ Input slew 96.6 ps, load 10.8 fF.
 | MUX2_X1 | A1 → Y | fall | 91.5 | 92.7 | 0.987 |
 | MUX2_X1 | S → Y | rise | 94.0 | 90.8 | 1.04 |
 | MUX2_X1 | S → Y | fall | 86.7 | 84.5 | 1.03 |
-| DFFR_X1 | CLK → Q | rise | 105 | 87.5 | 1.20 |
-| DFFR_X1 | CLK → Q | fall | 109 | 71.2 | 1.53 |
-| DFFR_X1 | CLK → QN | rise | 121 | 99.6 | 1.21 |
-| DFFR_X1 | CLK → QN | fall | 111 | 102 | 1.09 |
-| DFFR_X1 | RN → Q | fall | 145 | 71.0 | 2.05 |
-| DFFR_X1 | RN → QN | rise | 126 | 98.5 | 1.28 |
+| DFFR_X1 | CLK → Q | rise | 109 | 87.5 | 1.25 |
+| DFFR_X1 | CLK → Q | fall | 122 | 71.2 | 1.72 |
+| DFFR_X1 | CLK → QN | rise | 62.0 | 99.6 | 0.622 |
+| DFFR_X1 | CLK → QN | fall | 49.7 | 102 | 0.487 |
+| DFFR_X1 | RN → Q | fall | 142 | 71.0 | 1.99 |
+| DFFR_X1 | RN → QN | rise | 66.3 | 98.5 | 0.673 |
 | INV_X4 | A → Y | rise | 42.0 | 41.6 | 1.01 |
 | INV_X4 | A → Y | fall | 35.1 | 36.4 | 0.964 |
 | BUF_X8 | A → Y | rise | 27.5 | 32.4 | 0.848 |
 | BUF_X8 | A → Y | fall | 29.5 | 32.3 | 0.913 |
+| SDFFR_X1 | CLK → Q | rise | 109 | 88.0 | 1.24 |
+| SDFFR_X1 | CLK → Q | fall | 122 | 71.7 | 1.70 |
+| SDFFR_X1 | CLK → QN | rise | 62.0 | 98.3 | 0.631 |
+| SDFFR_X1 | CLK → QN | fall | 49.7 | 100 | 0.497 |
+| SDFFR_X1 | RN → Q | fall | 142 | 71.4 | 1.98 |
+| SDFFR_X1 | RN → QN | rise | 66.4 | 97.3 | 0.682 |
 
 ### Setup and hold
 
@@ -251,24 +293,35 @@ Data and clock slew 96.6 ps; each figure is the larger of the rising and falling
 
 | cell | check | ours (ps) | kit (ps) | ours/kit |
 |---|---|---|---|---|
-| DFFR_X1 | setup of D to rising CLK | 30.9 | 205 | 0.150 |
-| DFFR_X1 | hold of D to rising CLK | 46.8 | -55.3 | — |
+| DFFR_X1 | setup of D to rising CLK | 40.9 | 205 | 0.199 |
+| DFFR_X1 | hold of D to rising CLK | 31.2 | -55.3 | — |
+| SDFFR_X1 | setup of D to rising CLK | 248 | 351 | 0.705 |
+| SDFFR_X1 | hold of D to rising CLK | -157 | -221 | — |
+| SDFFR_X1 | setup of SI to rising CLK | 245 | 351 | 0.698 |
+| SDFFR_X1 | hold of SI to rising CLK | -155 | -218 | — |
+| SDFFR_X1 | setup of SE to rising CLK | 306 | 360 | 0.851 |
+| SDFFR_X1 | hold of SE to rising CLK | -161 | -228 | — |
 
 ### Input capacitance
 
 | cell | pin | ours (fF) | kit (fF) | ours/kit |
 |---|---|---|---|---|
 | INV_X1 | A | 3.07 | 2.70 | 1.14 |
-| XOR2_X1 | A | 4.88 | 5.31 | 0.918 |
-| XOR2_X1 | B | 5.15 | 4.84 | 1.07 |
+| XOR2_X1 | A | 4.85 | 5.31 | 0.913 |
+| XOR2_X1 | B | 5.14 | 4.84 | 1.06 |
 | MUX2_X1 | A0 | 3.34 | 2.59 | 1.29 |
 | MUX2_X1 | A1 | 3.61 | 2.70 | 1.34 |
-| MUX2_X1 | S | 6.28 | 4.64 | 1.35 |
-| DFFR_X1 | D | 7.63 | 1.46 | 5.21 |
-| DFFR_X1 | CLK | 3.39 | 2.61 | 1.30 |
-| DFFR_X1 | RN | 4.83 | 4.78 | 1.01 |
+| MUX2_X1 | S | 6.26 | 4.64 | 1.35 |
+| DFFR_X1 | D | 7.59 | 1.46 | 5.19 |
+| DFFR_X1 | CLK | 3.97 | 2.61 | 1.52 |
+| DFFR_X1 | RN | 4.82 | 4.78 | 1.01 |
 | INV_X4 | A | 11.4 | 10.6 | 1.08 |
-| BUF_X8 | A | 7.77 | 8.00 | 0.970 |
+| BUF_X8 | A | 7.76 | 8.00 | 0.969 |
+| SDFFR_X1 | D | 3.34 | 2.59 | 1.29 |
+| SDFFR_X1 | SI | 3.61 | 2.71 | 1.33 |
+| SDFFR_X1 | SE | 6.26 | 4.39 | 1.43 |
+| SDFFR_X1 | CLK | 3.97 | 2.75 | 1.45 |
+| SDFFR_X1 | RN | 4.82 | 4.98 | 0.967 |
 
 ### Leakage
 
@@ -279,11 +332,12 @@ The Liberty figures below are each file's cell_leakage_power as shipped. Ours is
 | INV_X1 | 303 | 307 | 0.990 |
 | XOR2_X1 | 789 | 862 | 0.916 |
 | MUX2_X1 | 1050 | 1060 | 0.995 |
-| DFFR_X1 | 2030 | 2630 | 0.771 |
+| DFFR_X1 | 2850 | 2630 | 1.08 |
 | INV_X4 | 1240 | 1230 | 1.02 |
 | BUF_X8 | 3320 | 3370 | 0.984 |
 | TIEHI | 5.12 | 14.3 | 0.357 |
 | TIELO | 3.95 | 12.6 | 0.313 |
+| SDFFR_X1 | 3900 | 3780 | 1.03 |
 
 The like-for-like table runs both cells' netlists at the same states in one ngspice and by one definition. Each figure is the mean over the states of the power of the VDD supply alone, of the input sources held high, or of both together, which is our Liberty's definition.
 
@@ -298,9 +352,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | MUX2_X1 | VDD supply | 1040 | 1040 | 1.01 |
 | MUX2_X1 | input sources held high | 6.75 | 6.69 | 1.01 |
 | MUX2_X1 | both, our Liberty's definition | 1050 | 1040 | 1.01 |
-| DFFR_X1 | VDD supply | 1980 | 2590 | 0.765 |
-| DFFR_X1 | input sources held high | 50.5 | 6.55 | 7.70 |
-| DFFR_X1 | both, our Liberty's definition | 2030 | 2600 | 0.782 |
+| DFFR_X1 | VDD supply | 2800 | 2590 | 1.08 |
+| DFFR_X1 | input sources held high | 51.3 | 6.55 | 7.83 |
+| DFFR_X1 | both, our Liberty's definition | 2850 | 2600 | 1.10 |
 | INV_X4 | VDD supply | 1230 | 1200 | 1.02 |
 | INV_X4 | input sources held high | 9.33 | 8.60 | 1.09 |
 | INV_X4 | both, our Liberty's definition | 1240 | 1210 | 1.03 |
@@ -313,6 +367,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | TIELO | VDD supply | 3.95 | 11.5 | 0.345 |
 | TIELO | input sources held high | 0 | 0 | — |
 | TIELO | both, our Liberty's definition | 3.95 | 11.5 | 0.345 |
+| SDFFR_X1 | VDD supply | 3890 | 3590 | 1.08 |
+| SDFFR_X1 | input sources held high | 14.0 | 12.6 | 1.11 |
+| SDFFR_X1 | both, our Liberty's definition | 3900 | 3610 | 1.08 |
 
 The current into an input held low, gate leakage and leakage through any transistor whose source or drain the input drives, flows through the cell into the input's source at 0 V. What the VDD supply spends on it is in the VDD supply row, and the input's source spends nothing. Its mean over the states:
 
@@ -321,11 +378,12 @@ The current into an input held low, gate leakage and leakage through any transis
 | INV_X1 | 2.55 | 2.55 | 1.00 |
 | XOR2_X1 | 7.68 | 8.28 | 0.928 |
 | MUX2_X1 | 7.65 | 7.41 | 1.03 |
-| DFFR_X1 | 72.3 | 4.90 | 14.8 |
+| DFFR_X1 | 72.7 | 4.90 | 14.8 |
 | INV_X4 | 10.5 | 10.2 | 1.03 |
 | BUF_X8 | 6.99 | 7.64 | 0.915 |
 | TIEHI | 0 | 0 | — |
 | TIELO | 0 | 0 | — |
+| SDFFR_X1 | 12.3 | 11.5 | 1.07 |
 
 ## fast_1p32V_m40C
 
@@ -347,16 +405,22 @@ Input slew 96.6 ps, load 12.2 fF.
 | MUX2_X1 | A1 → Y | fall | 113 | 116 | 0.969 |
 | MUX2_X1 | S → Y | rise | 137 | 127 | 1.08 |
 | MUX2_X1 | S → Y | fall | 134 | 139 | 0.957 |
-| DFFR_X1 | CLK → Q | rise | 163 | 176 | 0.926 |
-| DFFR_X1 | CLK → Q | fall | 163 | 165 | 0.985 |
-| DFFR_X1 | CLK → QN | rise | 211 | 150 | 1.40 |
-| DFFR_X1 | CLK → QN | fall | 225 | 159 | 1.42 |
-| DFFR_X1 | RN → Q | fall | 205 | 217 | 0.944 |
-| DFFR_X1 | RN → QN | rise | 256 | 202 | 1.27 |
+| DFFR_X1 | CLK → Q | rise | 157 | 176 | 0.894 |
+| DFFR_X1 | CLK → Q | fall | 157 | 165 | 0.948 |
+| DFFR_X1 | CLK → QN | rise | 158 | 150 | 1.05 |
+| DFFR_X1 | CLK → QN | fall | 176 | 159 | 1.11 |
+| DFFR_X1 | RN → Q | fall | 193 | 217 | 0.887 |
+| DFFR_X1 | RN → QN | rise | 192 | 202 | 0.954 |
 | INV_X4 | A → Y | rise | 30.9 | 29.6 | 1.05 |
 | INV_X4 | A → Y | fall | 30.8 | 30.3 | 1.02 |
 | BUF_X8 | A → Y | rise | 65.3 | 72.9 | 0.896 |
 | BUF_X8 | A → Y | fall | 68.2 | 76.1 | 0.896 |
+| SDFFR_X1 | CLK → Q | rise | 158 | 177 | 0.894 |
+| SDFFR_X1 | CLK → Q | fall | 156 | 165 | 0.946 |
+| SDFFR_X1 | CLK → QN | rise | 158 | 148 | 1.07 |
+| SDFFR_X1 | CLK → QN | fall | 176 | 156 | 1.13 |
+| SDFFR_X1 | RN → Q | fall | 193 | 218 | 0.885 |
+| SDFFR_X1 | RN → QN | rise | 192 | 200 | 0.961 |
 
 ### Output transition
 
@@ -374,16 +438,22 @@ Input slew 96.6 ps, load 12.2 fF.
 | MUX2_X1 | A1 → Y | fall | 40.7 | 43.2 | 0.941 |
 | MUX2_X1 | S → Y | rise | 43.3 | 42.7 | 1.01 |
 | MUX2_X1 | S → Y | fall | 38.7 | 38.9 | 0.995 |
-| DFFR_X1 | CLK → Q | rise | 48.0 | 40.2 | 1.19 |
-| DFFR_X1 | CLK → Q | fall | 47.7 | 32.7 | 1.46 |
-| DFFR_X1 | CLK → QN | rise | 55.0 | 46.6 | 1.18 |
-| DFFR_X1 | CLK → QN | fall | 49.3 | 46.5 | 1.06 |
-| DFFR_X1 | RN → Q | fall | 61.6 | 32.6 | 1.89 |
-| DFFR_X1 | RN → QN | rise | 57.1 | 46.1 | 1.24 |
+| DFFR_X1 | CLK → Q | rise | 50.1 | 40.2 | 1.25 |
+| DFFR_X1 | CLK → Q | fall | 53.5 | 32.7 | 1.64 |
+| DFFR_X1 | CLK → QN | rise | 27.6 | 46.6 | 0.592 |
+| DFFR_X1 | CLK → QN | fall | 22.3 | 46.5 | 0.480 |
+| DFFR_X1 | RN → Q | fall | 60.9 | 32.6 | 1.87 |
+| DFFR_X1 | RN → QN | rise | 29.1 | 46.1 | 0.632 |
 | INV_X4 | A → Y | rise | 27.2 | 26.5 | 1.03 |
 | INV_X4 | A → Y | fall | 23.7 | 23.7 | 1.00 |
 | BUF_X8 | A → Y | rise | 15.3 | 17.6 | 0.871 |
 | BUF_X8 | A → Y | fall | 15.5 | 17.3 | 0.895 |
+| SDFFR_X1 | CLK → Q | rise | 50.1 | 40.6 | 1.24 |
+| SDFFR_X1 | CLK → Q | fall | 53.5 | 32.9 | 1.62 |
+| SDFFR_X1 | CLK → QN | rise | 27.6 | 46.0 | 0.600 |
+| SDFFR_X1 | CLK → QN | fall | 22.3 | 45.7 | 0.488 |
+| SDFFR_X1 | RN → Q | fall | 60.9 | 32.8 | 1.86 |
+| SDFFR_X1 | RN → QN | rise | 29.1 | 45.5 | 0.640 |
 
 ### Setup and hold
 
@@ -391,24 +461,35 @@ Data and clock slew 96.6 ps; each figure is the larger of the rising and falling
 
 | cell | check | ours (ps) | kit (ps) | ours/kit |
 |---|---|---|---|---|
-| DFFR_X1 | setup of D to rising CLK | 19.5 | 84.0 | 0.232 |
-| DFFR_X1 | hold of D to rising CLK | 17.2 | -27.4 | — |
+| DFFR_X1 | setup of D to rising CLK | 27.3 | 84.0 | 0.325 |
+| DFFR_X1 | hold of D to rising CLK | 7.72 | -27.4 | — |
+| SDFFR_X1 | setup of D to rising CLK | 107 | 137 | 0.783 |
+| SDFFR_X1 | hold of D to rising CLK | -67.3 | -93.1 | — |
+| SDFFR_X1 | setup of SI to rising CLK | 106 | 137 | 0.776 |
+| SDFFR_X1 | hold of SI to rising CLK | -66.3 | -90.6 | — |
+| SDFFR_X1 | setup of SE to rising CLK | 126 | 140 | 0.901 |
+| SDFFR_X1 | hold of SE to rising CLK | -64.3 | -93.9 | — |
 
 ### Input capacitance
 
 | cell | pin | ours (fF) | kit (fF) | ours/kit |
 |---|---|---|---|---|
 | INV_X1 | A | 3.31 | 3.06 | 1.08 |
-| XOR2_X1 | A | 5.20 | 6.25 | 0.832 |
-| XOR2_X1 | B | 5.54 | 5.49 | 1.01 |
+| XOR2_X1 | A | 5.19 | 6.25 | 0.830 |
+| XOR2_X1 | B | 5.53 | 5.49 | 1.01 |
 | MUX2_X1 | A0 | 3.58 | 2.99 | 1.20 |
-| MUX2_X1 | A1 | 3.86 | 3.10 | 1.25 |
-| MUX2_X1 | S | 6.70 | 5.53 | 1.21 |
-| DFFR_X1 | D | 7.72 | 1.65 | 4.68 |
-| DFFR_X1 | CLK | 3.65 | 3.02 | 1.21 |
-| DFFR_X1 | RN | 5.15 | 5.52 | 0.932 |
+| MUX2_X1 | A1 | 3.85 | 3.10 | 1.24 |
+| MUX2_X1 | S | 6.68 | 5.53 | 1.21 |
+| DFFR_X1 | D | 7.69 | 1.65 | 4.66 |
+| DFFR_X1 | CLK | 4.29 | 3.02 | 1.42 |
+| DFFR_X1 | RN | 5.14 | 5.52 | 0.931 |
 | INV_X4 | A | 12.4 | 12.0 | 1.03 |
-| BUF_X8 | A | 8.42 | 9.25 | 0.910 |
+| BUF_X8 | A | 8.41 | 9.25 | 0.910 |
+| SDFFR_X1 | D | 3.58 | 2.98 | 1.20 |
+| SDFFR_X1 | SI | 3.86 | 3.09 | 1.25 |
+| SDFFR_X1 | SE | 6.68 | 5.29 | 1.26 |
+| SDFFR_X1 | CLK | 4.29 | 3.17 | 1.36 |
+| SDFFR_X1 | RN | 5.14 | 5.41 | 0.950 |
 
 ### Leakage
 
@@ -419,11 +500,12 @@ The Liberty figures below are each file's cell_leakage_power as shipped. Ours is
 | INV_X1 | 108 | 118 | 0.915 |
 | XOR2_X1 | 334 | 408 | 0.819 |
 | MUX2_X1 | 522 | 559 | 0.934 |
-| DFFR_X1 | 886 | 1160 | 0.763 |
+| DFFR_X1 | 1240 | 1160 | 1.07 |
 | INV_X4 | 456 | 474 | 0.964 |
 | BUF_X8 | 1220 | 1300 | 0.934 |
 | TIEHI | 41.3 | 231 | 0.179 |
 | TIELO | 73.5 | 247 | 0.298 |
+| SDFFR_X1 | 1760 | 1730 | 1.02 |
 
 The like-for-like table runs both cells' netlists at the same states in one ngspice and by one definition. Each figure is the mean over the states of the power of the VDD supply alone, of the input sources held high, or of both together, which is our Liberty's definition.
 
@@ -438,9 +520,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | MUX2_X1 | VDD supply | 328 | 322 | 1.02 |
 | MUX2_X1 | input sources held high | 194 | 192 | 1.01 |
 | MUX2_X1 | both, our Liberty's definition | 522 | 514 | 1.02 |
-| DFFR_X1 | VDD supply | 670 | 867 | 0.772 |
-| DFFR_X1 | input sources held high | 216 | 184 | 1.18 |
-| DFFR_X1 | both, our Liberty's definition | 886 | 1050 | 0.843 |
+| DFFR_X1 | VDD supply | 1000 | 867 | 1.15 |
+| DFFR_X1 | input sources held high | 241 | 184 | 1.31 |
+| DFFR_X1 | both, our Liberty's definition | 1240 | 1050 | 1.18 |
 | INV_X4 | VDD supply | 188 | 189 | 0.992 |
 | INV_X4 | input sources held high | 269 | 245 | 1.10 |
 | INV_X4 | both, our Liberty's definition | 456 | 434 | 1.05 |
@@ -453,6 +535,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | TIELO | VDD supply | 73.5 | 235 | 0.312 |
 | TIELO | input sources held high | 0 | 0 | — |
 | TIELO | both, our Liberty's definition | 73.5 | 235 | 0.312 |
+| SDFFR_X1 | VDD supply | 1360 | 1190 | 1.14 |
+| SDFFR_X1 | input sources held high | 405 | 358 | 1.13 |
+| SDFFR_X1 | both, our Liberty's definition | 1760 | 1550 | 1.14 |
 
 The current into an input held low, gate leakage and leakage through any transistor whose source or drain the input drives, flows through the cell into the input's source at 0 V. What the VDD supply spends on it is in the VDD supply row, and the input's source spends nothing. Its mean over the states:
 
@@ -461,8 +546,9 @@ The current into an input held low, gate leakage and leakage through any transis
 | INV_X1 | 23.0 | 23.0 | 1.00 |
 | XOR2_X1 | 69.8 | 75.2 | 0.928 |
 | MUX2_X1 | 69.3 | 67.0 | 1.03 |
-| DFFR_X1 | 64.4 | 43.9 | 1.47 |
+| DFFR_X1 | 67.4 | 43.9 | 1.54 |
 | INV_X4 | 95.1 | 92.2 | 1.03 |
 | BUF_X8 | 63.4 | 69.1 | 0.917 |
 | TIEHI | 0 | 0 | — |
 | TIELO | 0 | 0 | — |
+| SDFFR_X1 | 111 | 104 | 1.07 |

@@ -334,10 +334,6 @@ def test_kit_inv_1_at_fanout_four():
 
 # committed like-for-like leakage
 
-# SDFFR_X1 joins the committed Liberty and the committed bench run together, once its layout is extracted
-COMMITTED_PAIRS = tuple(pair for pair in compare.PAIRS if pair.ours != "SDFFR_X1")
-
-
 def like_for_like_against_liberty(pairs):
     results = compare.add_like(compare.compare(str(ROOT / compare.OURS), compare.KIT, pairs=pairs),
                                ROOT / compare.LIKE, pairs)
@@ -352,14 +348,8 @@ def like_for_like_against_liberty(pairs):
 
 
 def test_committed_like_for_like_repeats_our_liberty():
-    """Our side of the bench's results against our Liberty, which holds the same definition; a bench run
-    older than the Liberty shows here."""
-    like_for_like_against_liberty(COMMITTED_PAIRS)
-
-
-@pytest.mark.xfail(strict=True, reason="views/lib and runs/leakage.csv hold no SDFFR_X1 until its extracted "
-                                       "netlist is characterised and benches/leakage.py runs again")
-def test_committed_views_hold_every_pair():
+    """Our side of the bench's results against our Liberty, which holds the same definition, for every pair;
+    a bench run older than the Liberty shows here."""
     like_for_like_against_liberty(compare.PAIRS)
 
 

@@ -1,6 +1,6 @@
 # DFFR_X1 and MUX2_X1 on the bit-rate path
 
-The serialiser's select path at the slow corner is the clock-to-Q of a select flop into one MUX2_X1 S pin, the MUX2_X1 S-to-Y into the D pin of a bit flop, and that flop's setup, all within one 800 ps bit period (OpticBurstTestchip architecture, Timing budget). We want at least 100 ps of the period left for clock skew and wires. The kit's sg13g2_dfrbp_1 and sg13g2_mux2_1 do not leave it, so our two cells are drawn and sized for this path. On the extracted layouts, each side loaded with its own next pins, the pair takes 678 ps at the slow corner and leaves 122 ps, where the kit's extracted pair takes 833 ps. The gain comes from the flop's setup, which is a fifth of the kit's or less. Our clock-to-Q is 26 to 31 ps slower than the kit's and our S-to-Y 18 to 50 ps slower, as both drive heavier pins.
+The serialiser's select path at the slow corner is the clock-to-Q of a select flop into one MUX2_X1 S pin, the MUX2_X1 S-to-Y into the D pin of a bit flop, and that flop's setup, all within one 800 ps bit period (OpticBurstTestchip architecture, Timing budget). We want at least 100 ps of the period left for clock skew and wires. The kit's sg13g2_dfrbp_1 and sg13g2_mux2_1 do not leave it, so our two cells are drawn and sized for this path. On the extracted layouts, each side loaded with its own next pins, the pair takes 693 ps at the slow corner and leaves 107 ps, where the kit's extracted pair takes 833 ps. The gain comes from the flop's setup, which is under a third of the kit's. Our clock-to-Q is 17 to 23 ps slower than the kit's and our S-to-Y 18 to 50 ps slower, as both drive heavier pins.
 
 ## DFFR_X1
 
@@ -24,7 +24,7 @@ The roles are those of the PCell's width parameters, so one width serves every d
 
 The flop is fast on this path because D meets no input stage. The master only needs its NAND to settle, and the input gate closes one to two inverter delays after CLK rises, so a D edge shortly before the clock edge is still passed on. On the output side, Q is taken from S through a single inverter, where the kit's flop buffers its slave node through two.
 
-The price is paid in two places. The D pin is the master node behind a transmission gate, so the MUX2_X1 that drives it sees about 7 fF in the extracted cell while CLK is low, against 1.5 to 1.8 fF for the kit's D pin in its Liberty. The clock nets run the length of the cell on two tracks each, and the extraction puts 5.5 fF of wiring on CN and 3.8 fF on CP. That is why the clock inverters are among the widest devices of the flop, with the slave and QN inverters. Note that the setup of a rising D is close to zero, so its hold time is positive. The characteriser gives it on the extracted cell: with 96.6 ps on D and CLK, a rising D must stay 27 ps after the clock edge at the typical corner, 47 ps at the slow and 17 ps at the fast corner (falling D: −12, −13 and −7 ps, from `views/lib` as characterised in 49fdfed). The central block's sign-off holds every flop-to-flop path to these in its slack check.
+The price is paid in two places. The D pin is the master node behind a transmission gate, so the MUX2_X1 that drives it sees about 7 fF in the extracted cell while CLK is low, against 1.5 to 1.8 fF for the kit's D pin in its Liberty. The clock nets run the length of the cell on two tracks each, and the extraction puts 5.5 fF of wiring on CN and 3.8 fF on CP. That is why the clock inverters are among the widest devices of the flop, with the slave and QN inverters. Note that the setup of a rising D is close to zero, so its hold time is positive. The characteriser gives it on the extracted cell: with 96.6 ps on D and CLK, a rising D must stay 17 ps after the clock edge at the typical corner, 31 ps at the slow and 8 ps at the fast corner (falling D: −14, −18 and −7 ps, from `views/lib` as characterised in 2ffae0b). The central block's sign-off holds every flop-to-flop path to these in its slack check.
 
 ## MUX2_X1
 
@@ -59,45 +59,44 @@ The path is the worst over both Q edges and both data states of clock-to-Q, S-to
 
 | slow_1p08V_125C (ps) | edge | ours, extracted | ours, schematic | kit, extracted | kit, schematic | kit, Liberty |
 |---|---|---|---|---|---|---|
-| CLK to Q | Q rise | 329 | 260 | 303 | 332 | 345 |
-| CLK to Q | Q fall | 335 | 273 | 304 | 301 | 319 |
-| setup | D rise | 42 | 61 | 284 | 210 | 207 |
-| setup | D fall | 55 | 52 | 255 | 204 | 198 |
+| CLK to Q | Q rise | 320 | 279 | 303 | 332 | 345 |
+| CLK to Q | Q fall | 327 | 297 | 304 | 301 | 319 |
+| setup | D rise | 78 | 82 | 284 | 210 | 207 |
+| setup | D fall | 80 | 72 | 255 | 204 | 198 |
 | S to Y, A0 = 0, A1 = 1 | Y rise | 213 | 208 | 166 | 175 | 177 |
 | S to Y, A0 = 0, A1 = 1 | Y fall | 240 | 234 | 201 | 216 | 213 |
 | S to Y, A0 = 1, A1 = 0 | Y rise | 286 | 271 | 236 | 224 | 232 |
 | S to Y, A0 = 1, A1 = 0 | Y fall | 293 | 280 | 275 | 264 | 267 |
 | A0 to Y, A1 = 0, S = 0 | Y rise | 211 | 200 | 167 | 167 | 172 |
 | A0 to Y, A1 = 0, S = 0 | Y fall | 236 | 223 | 199 | 199 | 198 |
-| path | | 678 | 605 | 833 | 800 | 810 |
-| left of 800 ps | | 122 | 195 | −33 | 0 | −10 |
+| path | | 693 | 650 | 833 | 800 | 810 |
+| left of 800 ps | | 107 | 150 | −33 | 0 | −10 |
 
 | typ_1p20V_25C (ps) | edge | ours, extracted | ours, schematic | kit, extracted | kit, schematic | kit, Liberty |
 |---|---|---|---|---|---|---|
-| CLK to Q | Q rise | 212 | 172 | 200 | 221 | 229 |
-| CLK to Q | Q fall | 217 | 181 | 197 | 198 | 209 |
-| setup | D rise | 28 | 39 | 169 | 126 | 127 |
-| setup | D fall | 39 | 39 | 158 | 127 | 128 |
+| CLK to Q | Q rise | 207 | 184 | 200 | 221 | 229 |
+| CLK to Q | Q fall | 213 | 197 | 197 | 198 | 209 |
+| setup | D rise | 49 | 52 | 169 | 126 | 127 |
+| setup | D fall | 53 | 49 | 158 | 127 | 128 |
 | S to Y, A0 = 0, A1 = 1 | Y rise | 141 | 139 | 112 | 119 | 120 |
 | S to Y, A0 = 0, A1 = 1 | Y fall | 157 | 156 | 134 | 145 | 145 |
 | S to Y, A0 = 1, A1 = 0 | Y rise | 189 | 182 | 158 | 151 | 156 |
 | S to Y, A0 = 1, A1 = 0 | Y fall | 193 | 187 | 183 | 177 | 178 |
 | A0 to Y, A1 = 0, S = 0 | Y rise | 141 | 135 | 114 | 115 | 119 |
 | A0 to Y, A1 = 0, S = 0 | Y fall | 157 | 150 | 134 | 135 | 137 |
-| path | | 444 | 402 | 541 | 525 | 535 |
-| left of 800 ps | | 356 | 398 | 259 | 275 | 265 |
+| path | | 453 | 430 | 541 | 525 | 535 |
+| left of 800 ps | | 347 | 370 | 259 | 275 | 265 |
 
-Every figure of the three tables above was made by one run of the bench as committed in 0a9bbe2 (its cells and Liberty those of 526556f):
+Every figure of the three tables above was made by one run of `make bench` on 2ffae0b, which extracts the four cells into `build/extracted` and runs
 
-    signoff extract signoff/obt.toml DFFR_X1 MUX2_X1 sg13g2_dfrbp_1 sg13g2_mux2_1 --to /tmp/h3extract
-    python3 benches/central_cells.py --ours /tmp/h3extract --ours cells --kit /tmp/h3extract \
-        --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl --jobs 2 --out /tmp/h3bench
+    python3 benches/central_cells.py --ours build/extracted --ours cells --kit build/extracted \
+        --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
-It took 6 min 38 s with two ngspice runs at a time. `make bench` runs the same two commands on `build/extracted` and writes to `build/benches`.
+It took 2 min 5 s with eight ngspice runs at a time and writes to `build/benches`.
 
 The bench writes `central_cells.md` and `central_cells.csv` to its output folder, with the slew, load and netlist of each figure and the output slew of each ngspice figure. Each `--ours` or `--kit` gives one column, `NAME=` in front of its value names the column, and its folders and files are searched in order for each cell. Without options the bench takes every cell from `build/extracted`. It fails, naming cell, corner and arc, when a netlist, an ngspice run or a measurement is missing, and, naming the file, when a Liberty pin capacitance, a LEF cell width or the platform's wire capacitance cannot be read.
 
-Our extracted path of 678 ps agrees with the 677 ps of the independent transistor-level run of the whole chain (OpticBurstTestchip design review, Third round). The kit's extracted path of 833 ps is still 22 ps above that run's 811 ps. Part of the difference can lie in the common 84 ps input ramps, which are slower than the kit's own Q and X edges, but the bench does not separate it.
+With DFFR_X1's first drawn widths the extracted path was 678 ps, which agreed with the 677 ps of the independent transistor-level run of the whole chain (OpticBurstTestchip design review, Third round); that run has not been repeated for the widths of the faster QN. The kit's extracted path of 833 ps is still 22 ps above that run's 811 ps. Part of the difference can lie in the common 84 ps input ramps, which are slower than the kit's own Q and X edges, but the bench does not separate it.
 
 The kit's Liberty lies within 6% of the kit's own schematic on clock-to-Q and setup, while the extracted kit flop needs 50 to 75 ps more setup at the slow corner. Our setup criterion gives 210 and 204 ps on that schematic against the Liberty's 207 and 198 ps, so it is about as strict as the one the kit used.
 
@@ -112,5 +111,18 @@ The first drawing used the schematic's first widths and left only 55 ps at the s
 | DFFR_X1 | nand | 0.74 / 0.74 | 0.76 / 0.76 |
 | DFFR_X1 | q | 0.74 / 1.12 | 0.74 / 1.18 |
 | MUX2_X1 | select inverter | 0.42 / 0.64 | 0.57 / 0.64 |
+
+QN was then two slow inverters after S, and CLK to QN was 1.47 times the kit's at the typical corner (311 and 325 ps against sg13g2_dfrbp_1's 211 and 227 ps, in `doc/library_vs_kit.md` before the change). QN stays two inverters after S, so the core was resized for it:
+
+| role | drawn NMOS / PMOS (um) | now NMOS / PMOS (um) |
+|---|---|---|
+| clock | 0.80 / 1.18 | 1.18 / 1.18 |
+| pass | 0.74 / 0.74 | 1.30 / 1.18 |
+| slave | 0.42 / 0.42 | 1.18 / 1.18 |
+| hold | 0.42 / 0.42 | 0.30 / 0.60 |
+| q | 0.74 / 1.18 | 0.64 / 1.18 |
+| qn | 0.52 / 0.78 | 1.50 / 1.94 |
+
+The pass gate and the clock NMOS make S move sooner, the slave and QN inverters carry it on, and the narrower hold NMOS and Q NMOS take load off S. CLK to QN at the typical corner is now 232 and 252 ps, 1.10 and 1.11 times the kit's, and CLK to Q 223 and 227 ps (`doc/library_vs_kit.md` from `make compare` on 2ffae0b). The last 2.3 ps to 1.1 times the kit's on the falling edge were not bought, because each width that gave them slowed this path. A first set with the Q inverter at 0.50 and 0.80 um met 1.1 on both edges (226 and 248 ps in `make compare` on its views) but left only 83 ps of the period here, at 717 ps, in `make bench` on 4d6f0cc. In trial widths measured with the same bench on their extracted netlists (those runs are not kept), narrower slave inverters gave back 3 to 6 ps of path at a cost in QN, and restoring the pass gate or the clock NMOS gave back setup only at the same cost in clock-to-Q. SDFFR_X1 shares this core, and sg13g2_sdfrbp_1's QN is faster than sg13g2_dfrbp_1's, so its CLK to QN is 1.11 and 1.14 times the kit's. Both misses stand in `signoff/pending`.
 
 Reversing MUX2_X1's branch stacks, so that the select devices sit at XN, made S-to-Y 21 ps faster and A0-to-Y 12 to 15 ps slower on the schematic. It needs new columns in the layout and has not been drawn.

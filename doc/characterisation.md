@@ -149,7 +149,7 @@ The constraint tables fell to 0.18 to 0.23 of their cost and the pulse widths to
 
 `python benches/search_cost.py compare OLD.json NEW.json` gives each search's largest difference between the two runs, in resolutions of the new value, and `runs/search_cost.txt` holds its output for these two runs. Of the 18 constraint tables, 15 differ by at most 0.95 resolutions (8.1 ps on the slow corner's hold of a rising D at 0.46 ns). The other three differ most at values within 2 ps of zero, where the old 2 ps step was larger than the value: the fast corner's hold of a falling D moved from 1.52 to 0.53 ps (7.5 of the new 0.13 ps resolutions), the slow corner's setup of a falling D from 0.85 to 0.53 ps (2.5) and of a rising D from −0.55 to −0.88 ps (1.5). The pulse widths moved by up to 3.9 ns at the largest slew, where the old search stopped at the 4.18 ns ramp.
 
-The characterisation row of the plan's CI budget, 5,500 core-seconds for twelve cells at three corners, leaves room for SDFFR_X1 at about twice DFFR_X1's cost and the six simple cells at these rates.
+The characterisation row of the plan's CI budget is 5,500 core-seconds for twelve cells at three corners. SDFFR_X1 costs about three times DFFR_X1 rather than the twice that row assumed, and the twelve cells took 7,059 CPU seconds of ngspice in `make lib` on 2ffae0b, so the row is exceeded (`review:ci_budget`).
 
 ### SDFFR_X1
 
@@ -187,4 +187,4 @@ At typ_1p20V_25C on the extracted netlist (run 3), at 96.6 ps on both pins, the 
 
 Before a clock edge, a rising SE stores 1 through the SI branch's NMOS, which SE drives directly, and stores 0 only once the select inverter has turned the SI branch's PMOS on, so that level needs about 60 ps more setup. CLK to Q at 96.6 ps and 23.4 fF is 300.4 ps rising and 294.5 ps falling, CLK to QN 244.8 and 265.3 ps. The same clock row run once more with SE high and SI moving gave every entry of the CLK to Q and QN tables within 0.1 ps of those with SE low, as the multiplexer reaches the core only through DM.
 
-CI's budget for SDFFR_X1 is 2,000 core-seconds for three corners. Run 5's 1,601 CPU seconds a corner, or about 830 scaled by the clock rows to run 1's load, is above the 667 a corner that the budget leaves, so the budget is not met yet.
+CI's budget for SDFFR_X1 is 2,000 core-seconds for three corners. In `make lib` on 2ffae0b's cells, with nothing else running on the eight cores, SDFFR_X1 took 1,628, 1,570 and 1,672 CPU seconds at the typical, slow and fast corners, 4,871 in all, so the budget is not met (`cells:sdffr_characterisation_cost`). Of that, the constraint tables took 2,301, the pin runs 1,249, the RN and CLK rows 903, the pulse widths 228 and the leakage 190. Run 5's figure was therefore not inflated by the shared machine, as was first thought.

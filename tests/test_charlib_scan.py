@@ -230,14 +230,14 @@ def test_threshold_lies_halfway_between_value_and_failure():
     assert measure.Search(10e-12, 8e-12, 4).threshold == pytest.approx(9e-12)
 
 
-def fake_search(truth, reference=None):
-    count = []
-
+def table_search(truth, reference=None, passed=None, offsets=None):
+    """search_table on a fake trial that works from truth on; offsets collects each trial's offset."""
     class Trials:
         runs = 0
 
     def fake(trials, kind, constrained_ns, related_ns, offset, where):
-        count.append(offset)
+        if offsets is not None:
+            offsets.append(offset)
         return offset >= truth[measure.CONSTRAINT_SLEWS_NS.index(constrained_ns)][
             measure.CONSTRAINT_SLEWS_NS.index(related_ns)]
 
@@ -245,14 +245,19 @@ def fake_search(truth, reference=None):
     measure.constraint_trial = fake
     try:
         corner = spice.Corner("typ", "tt", 1.2, 25, "typ", "typ", "typ")
-        table, searches = measure.search_table(Trials(), "SDFFR_X1", corner, "setup_rise", reference, "SE")
+        return measure.search_table(Trials(), "SDFFR_X1", corner, "setup_rise", reference, "SE", passed)
     finally:
         measure.constraint_trial = original
+
+
+def fake_search(truth, reference=None):
+    offsets = []
+    table, searches = table_search(truth, reference, offsets=offsets)
     for row, expected in zip(table, truth):
         for value, true_s in zip(row, expected):
             assert value * 1e-9 >= true_s
             assert value * 1e-9 - true_s <= measure.resolution(value * 1e-9) * (1 + 1e-9)
-    return len(count), [[found.threshold for found in row] for row in searches]
+    return len(offsets), [[found.threshold for found in row] for row in searches]
 
 
 @pytest.mark.parametrize("shift_ps", [0.0, 40.0, -40.0])
@@ -337,23 +342,6 @@ def test_pulse_rows_report_the_worst_state_in_either_order(monkeypatch, tmp_path
         worst = [max(pair) for pair in zip(*truths.values())]
         for value, truth in zip(rows[-1], worst):
             assert truth <= value * 1e-9 <= truth + measure.resolution(value * 1e-9) * (1 + 1e-9)
-
-
-def table_search(truth, reference=None, passed=None):
-    class Trials:
-        runs = 0
-
-    def fake(trials, kind, constrained_ns, related_ns, offset, where):
-        return offset >= truth[measure.CONSTRAINT_SLEWS_NS.index(constrained_ns)][
-            measure.CONSTRAINT_SLEWS_NS.index(related_ns)]
-
-    original = measure.constraint_trial
-    measure.constraint_trial = fake
-    try:
-        corner = spice.Corner("typ", "tt", 1.2, 25, "typ", "typ", "typ")
-        return measure.search_table(Trials(), "SDFFR_X1", corner, "setup_rise", reference, "SE", passed)
-    finally:
-        measure.constraint_trial = original
 
 
 @pytest.mark.parametrize("order", [1, -1])

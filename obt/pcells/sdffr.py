@@ -1,5 +1,4 @@
-"""Scan flip-flop with an active-low asynchronous reset: the MUX2 multiplexer, mirrored, drives the D of the DFFR
-flop core through a Metal2 jumper over the clock inverters."""
+"""Scan flip-flop: MUX2_X1's multiplexer, mirrored, in front of DFFR_X1's flop core."""
 
 import klayout.db as db
 

@@ -187,4 +187,4 @@ At typ_1p20V_25C on the extracted netlist (run 3), at 96.6 ps on both pins, the 
 
 Before a clock edge, a rising SE stores 1 through the SI branch's NMOS, which SE drives directly, and stores 0 only once the select inverter has turned the SI branch's PMOS on, so that level needs about 60 ps more setup. CLK to Q at 96.6 ps and 23.4 fF is 300.4 ps rising and 294.5 ps falling, CLK to QN 244.8 and 265.3 ps. The same clock row run once more with SE high and SI moving gave every entry of the CLK to Q and QN tables within 0.1 ps of those with SE low, as the multiplexer reaches the core only through DM.
 
-CI's budget for SDFFR_X1 is 2,000 core-seconds for three corners. In `make lib` on 2ffae0b's cells, with nothing else running on the eight cores, SDFFR_X1 took 1,628, 1,570 and 1,672 CPU seconds at the typical, slow and fast corners, 4,871 in all, so the budget is not met (`cells:sdffr_characterisation_cost`). Of that, the constraint tables took 2,301, the pin runs 1,249, the RN and CLK rows 903, the pulse widths 228 and the leakage 190. Run 5's figure was therefore not inflated by the shared machine, as was first thought.
+CI's budget for SDFFR_X1 is 2,000 core-seconds for three corners. In `make lib` on 2ffae0b's cells, with nothing else running on the eight cores, SDFFR_X1 took 1,628, 1,570 and 1,672 CPU seconds at the typical, slow and fast corners, 4,871 in all, so the budget is not met (`cells:sdffr_characterisation_cost`). Of that, the constraint tables took 2,301, the pin runs 1,249, the RN and CLK rows 903, the pulse widths 228 and the leakage 190. Run 5's figure was therefore not inflated by the shared machine, as was first thought. CI's lib table at 5fc9e96 gives 1,537, 1,485 and 1,546 CPU seconds, 4,568 in all.

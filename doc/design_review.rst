@@ -487,3 +487,22 @@ load where the plan's decode does, that the multicycle on the lane and the
 removal exception hold for every reset however short, that every flop of a
 domain is released on one edge, and that the eight surviving mutants of
 `central_block:mutants:control` cannot change an output.
+
+Cases found on transistors after the block sign-off
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - At ss, 1.08 V, −40 °C the FCLK release flops never rise: TIEHI cannot
+       recharge six D pins whose master nodes reset discharges.
+     - high
+     - TIEHI's output gate is held at VSS by an NMOS.
+     - The `fclk_release` rows, fault `tiehi_diode_gate`.

@@ -75,15 +75,24 @@ def schematic_rail_gates(name, path):
 LIMITS = {"wn": (0.30, 1.52), "wp": (0.30, 1.94)}
 
 
+def _widths(high, driven, wn, wp):
+    """Gate widths of the drawing: in the driven form the diode shares the output device's strip."""
+    if not driven:
+        return sorted([(130, template.nm(wn)), (130, template.nm(wp))])
+    output, between = (wp, wn) if high else (wn, wp)
+    return sorted([(130, template.nm(output))] * 2 + [(130, template.nm(between))])
+
+
+@pytest.mark.parametrize("driven", [False, True])
 @pytest.mark.parametrize("high", [True, False])
 @pytest.mark.parametrize("wn, wp", [(0.30, 0.30), (1.52, 1.94), (0.30, 1.94), (1.52, 0.30)])
-def test_widths_at_the_limits_draw_clean(high, wn, wp, monkeypatch):
+def test_widths_at_the_limits_draw_clean(high, driven, wn, wp, monkeypatch):
     name = f"TIE_N{template.nm(wn)}_P{template.nm(wp)}"
-    monkeypatch.setitem(pcells.CELLS, name, ("TIE", {"high": high, "wn": wn, "wp": wp}))
+    monkeypatch.setitem(pcells.CELLS, name, ("TIE", {"high": high, "wn": wn, "wp": wp, "driven": driven}))
     layout, cell = build_cell(name)
     assert check.check_cell(layout, cell) == []
     assert devices.rule_faults(layout, cell) == []
-    assert _gates(layout, cell) == sorted([(130, template.nm(wn)), (130, template.nm(wp))])
+    assert _gates(layout, cell) == _widths(high, driven, wn, wp)
     assert rail_gates(layout, cell) == []
 
 
@@ -102,10 +111,11 @@ def test_width_past_the_limits_is_refused(name, width, message):
         tie.check_widths(widths["wn"], widths["wp"])
 
 
+@pytest.mark.parametrize("driven", [False, True])
 @pytest.mark.parametrize("high", [True, False])
 @pytest.mark.parametrize("name, width, message", PAST)
-def test_pcell_past_the_limits_draws_nothing(high, name, width, message, monkeypatch, capfd):
-    params = {"high": high, "wn": 0.74, "wp": 1.12, name: width}
+def test_pcell_past_the_limits_draws_nothing(high, driven, name, width, message, monkeypatch, capfd):
+    params = {"high": high, "wn": 0.74, "wp": 1.12, "driven": driven, name: width}
     monkeypatch.setitem(pcells.CELLS, "TIE_PAST", ("TIE", params))
     with pytest.raises(RuntimeError, match="did not produce TIE_PAST"):
         pcells.make(db.Layout(), "TIE_PAST")
@@ -120,16 +130,16 @@ def test_limits_are_the_bands():
     assert (row.nmos_max_width, row.pmos_max_width) == (template.nm(LIMITS["wn"][1]), template.nm(LIMITS["wp"][1]))
 
 
-@pytest.mark.parametrize("name", LEVELS)
-def test_listed_cell_is_clean_and_three_sites(name):
+@pytest.mark.parametrize("name, sites", [("TIEHI", 4), ("TIELO", 3)])
+def test_listed_cell_is_clean_and_its_sites(name, sites):
     pcell, params = pcells.CELLS[name]
     assert pcell == "TIE" and params["high"] is LEVELS[name]
     layout, cell = build_cell(name)
     assert check.check_cell(layout, cell) == []
     assert devices.rule_faults(layout, cell) == []
     boundary = cell.bbox_per_layer(layout.layer(*layers.gds("prBoundary", "boundary")))
-    assert boundary.width() == 3 * template.SITE
-    assert _gates(layout, cell) == sorted([(130, template.nm(params["wn"])), (130, template.nm(params["wp"]))])
+    assert boundary.width() == sites * template.SITE
+    assert _gates(layout, cell) == _widths(LEVELS[name], params.get("driven", False), params["wn"], params["wp"])
     texts = db.Texts(cell.begin_shapes_rec(layout.layer(*layers.gds("Metal1", "text"))))
     assert {text.string for text in texts.each()} == {"HI" if LEVELS[name] else "LO", *RAILS}
 
@@ -177,14 +187,14 @@ def test_schematic_with_a_gate_on_a_rail_is_found(tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     subprocess.run(["patch", "--batch", "--quiet", "-p1", "-d", str(tmp_path),
                     "-i", str(FAULTS / "tiehi_gate_on_rail.patch")], check=True)
-    assert schematic_rail_gates("TIEHI", tmp_path / "cells" / "TIEHI.cdl") == ["MP0"]
+    assert schematic_rail_gates("TIEHI", tmp_path / "cells" / "TIEHI.cdl") == ["MP1"]
 
 
 def test_garbled_or_missing_schematic_fails(tmp_path):
     text = (ROOT / "cells" / "TIEHI.cdl").read_text()
     garbled = tmp_path / "TIEHI.cdl"
-    garbled.write_text(text.replace("MP0 HI X VDD VDD sg13_lv_pmos", "MP0 HI X sg13_lv_pmos"))
-    with pytest.raises(ValueError, match="device line not read: XMP0 HI X sg13_lv_pmos"):
+    garbled.write_text(text.replace("MP1 HI X VDD VDD sg13_lv_pmos", "MP1 HI X sg13_lv_pmos"))
+    with pytest.raises(ValueError, match="device line not read: XMP1 HI X sg13_lv_pmos"):
         schematic_rail_gates("TIEHI", garbled)
     garbled.write_text(text.replace("VDD VDD sg13_lv_pmos", "VDD VDD"))
     with pytest.raises(CharError, match="device line not handled"):

@@ -26,7 +26,7 @@ CELLS = {
                          "wn_slave": 1.18, "wp_slave": 1.18, "wn_hold": 0.30, "wp_hold": 0.60, "wn_q": 0.64,
                          "wp_q": 1.18, "wn_qn": 1.50, "wp_qn": 1.94}),
     "MUX2_X1": ("MUX2", {"wn": 0.74, "wp": 1.12, "wn_sel": 0.57, "wp_sel": 0.64, "wn_out": 0.74, "wp_out": 1.12}),
-    "TIEHI": ("TIE", {"high": True, "wn": 0.42, "wp": 1.12}),
+    "TIEHI": ("TIE", {"high": True, "wn": 0.42, "wp": 1.94, "driven": True}),
     "TIELO": ("TIE", {"high": False, "wn": 0.74, "wp": 0.42}),
     "BUF_X8": ("BUF", {"fingers_in": 2, "wn_in": 1.0, "wp_in": 1.5, "fingers_out": 6, "wn_out": 1.0, "wp_out": 1.5}),
     "SDFFR_X1": ("SDFFR", {"wn_branch": 0.74, "wp_branch": 1.12, "wn_select": 0.57, "wp_select": 0.64, "wn_mux": 0.74,

@@ -50,7 +50,7 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make blocks`, `mak
 | `make pattern` | the burst model's DATA and BRST for two bursts of `chip/obt_chip.yaml` in `build/pattern/`, checked by `obt.pattern.runlength`, and the short case's streams `tests/cases/pattern/short/*.mem` (committed); prints the burst length, the payload period and the maximal-length proof |
 | `make gatelevel` | the testbench on the routed netlist in Icarus with the cells' `specify` delays, two reset phases of 256 CLK edges |
 
-Four benches run outside the targets. `benches/pad_driver.py` sizes BUF_X8's first stage into the input of the DATA and BRST output pads and sets its delay there beside sg13g2_buf_8's (`runs/pad_driver.txt`). `benches/leakage.py` measures our cells' and the kit's leakage by one definition (`runs/leakage.csv`), and `benches/search_cost.py` times a flop's constraint searches for a given source tree and compares two such runs (`runs/search_cost.txt`), both described in `doc/characterisation.md`. `benches/pattern_speed.py` gives the burst model's bits per second and memory for 1,000 bursts of PRBS-7 and PRBS-31 (`runs/pattern_speed.txt`, `doc/pattern.md`).
+Four benches run outside the targets. `benches/pad_driver.py` sizes BUF_X8's first stage into the input of the DATA and BRST output pads and sets its delay there beside sg13g2_buf_8's (`runs/pad_driver.txt`). `benches/leakage.py` measures our cells' and the kit's leakage by one definition (`runs/leakage.csv`), and `benches/search_cost.py` times a flop's constraint searches for a given source tree and compares two such runs (`runs/search_cost.txt`), both described in `doc/characterisation.md`. `benches/pattern_speed.py` gives the burst model's bits per second and memory for 1,000 bursts of PRBS-7 and PRBS-31 (`runs/pattern_speed.txt`, `doc/pattern.md`). The library's sign-off also runs `benches/fclk_release.sp`, the central block's FCLK reset release on the extracted cells, at every corner and at the slow devices with 1.08 V and −40 °C (`doc/central_block.md`).
 
 Nothing under `build/` is committed. Generated files that are committed (the rule table, LEF, Liberty, Verilog, the testbenches' streams and `doc/library_vs_kit.md`) name their generator on their first line. `signoff run` holds the first four equal to a fresh build, and `tests/test_block.py` and `tests/test_pattern_model.py` the streams. `runs/signoff.csv` holds the central block's main figures, which its sign-off's `record` check holds each run to within 2%; after a change that moves them, `signoff run signoff/central_block.toml --record` writes it again.
 

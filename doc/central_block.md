@@ -25,6 +25,17 @@ Each clock domain leaves reset in three steps. A two-stage synchroniser takes RS
 
 RST_N itself reaches only the four RN pins of the two synchronisers. A domain leaves reset just after the third edge of its clock after RST_N rises. RST_N must stay low for at least 1 ns at the block's port. That covers the synchronisers' RN pulse width at the slow corner (269 ps from our Liberty at the 46 ps slew of the port's BUF_X8 into those four pins and 20 fF of wire, 282 ps with the 5% derate, less the 7 ps by which the BUF_X8's falling delay exceeds its rising one), and it is one FCLK period, so the first FCLK synchroniser stage also samples the low level. `tests/test_block.py` makes that hand calculation at each corner.
 
+The tie net of TIEHI `u_one` carries six D pins: the first stage of each synchroniser and the four FCLK release flops. DFFR_X1's D is a transmission gate onto its master node, and while a flop is held in reset that node is pulled low in every clock-high phase, so each falling FCLK edge joins up to five discharged master nodes to the tie net. TIEHI must bring the net and those nodes back above the master's threshold within the 400 ps low phase, or the first synchroniser stage never takes the one. The library bench `benches/fclk_release.sp` runs this part of the block on the extracted cells: the tie net, both synchronisers (CLK idle high), the four release flops, the FCLK tree with every flop that it clocks and the word register, the port drivers (INV_X1 from 50 ps sources) and the RST_N port buffer, with 0.173 fF/um of wire over 10 um plus 8 um a load pin. It starts once from a settled supply and once from a 1 ns supply ramp with RST_N released 5.4 ns after it, and gives the FCLK edge on which each release flop rises. The library's sign-off holds that edge to 3 at every corner and at the slow devices with 1.08 V and −40 °C. In its run on the tree of the commit that gives TIEHI its driven form, every release flop rose on edge 3:
+
+| condition | settled supply | supply ramp |
+|---|---|---|
+| typ_1p20V_25C | 3 | 3 |
+| slow_1p08V_125C | 3 | 3 |
+| fast_1p32V_m40C | 3 | 3 |
+| ss, 1.08 V, −40 °C | 3 | 3 |
+
+TIEHI holds its output PMOS gate at VSS through an NMOS for this load (`doc/drawing.md`). The planted fault `tiehi_diode_gate` puts that gate back on a diode's level, the two-device form, and there the release flops do not rise by edge 8 at ss, 1.08 V, −40 °C.
+
 On FCLK, a four-flop Johnson counter divides by eight. It fills with ones from the release, and its last stage is the word clock. The state 1111 is decoded by one MUX2_X1 from the first and last stages' Q (an AND with the last stage on S and a zero from TIELO on A0, so that the last stage's Q drives one pin; with that Q on A0 too, the decode missed setup by 5 ps at the slow corner after DFFR_X1's resize), which gives a load pulse one bit period long every eight periods and has the depth of the lane's select path. The decode takes the last stage from a copy flop on the load root's clock leaf, so the word clock's net carries no data and the decode's launch and capture see no skew. A decode from one stage's Q and the next one's QN missed setup by 28 ps at the slow corner, because our QN was then slower than Q, and the decode from the word clock's own net missed by 35 ps with a clock leaf of skew against it. The pulse goes through a load tree of DFFR_X1 (one root flop, two branch flops and eight select flops), so no flop drives more than four others, and each select flop drives only the MUX2_X1 leaf beside it. All eight leaves therefore load on the same FCLK edge, four edges after the word clock registered the word. Stage 0 of the lane drives DATA, and on every edge between loads each stage takes the next one. Stage 7 shifts in a zero from TIELO, because what it shifts in never reaches DATA before the next load.
 
 The word source is an 8-bit register on the word clock. It holds the last eight bits of the sequence b[n] = b[n−1] ⊕ b[n−7] (x^7 + x + 1, in the convention of the chip description, see `doc/pattern.md`), and its newest seven bits are the state from which the next word is computed. The register resets to zero. An all-zero state is treated as if its newest bit were set, so the first word after reset is the eight bits that follow the state 0000001, and a disturbed register can never stay at zero.
@@ -102,27 +113,27 @@ Three planted faults patch the RTL, and the block's `faults` check must see the 
 
 ## Results
 
-From `signoff run signoff/central_block.toml --record` (signoff 1.6c) on the working tree over 81a5761 with DFFR_X1's final widths, the tree that was then committed as the next commit, with the Liberty and Verilog of twelve cells from `make lib` in `views/`, after `make blocks`. The run wrote these figures to `runs/signoff.csv`, so its `record` check compared nothing:
+From `signoff run signoff/central_block.toml --record` (signoff 1.6c) on the tree of the commit that gives TIEHI its driven form, after `make lib`, the copy of its views into `views/` and `make blocks`. The run wrote these figures to `runs/signoff.csv`, so its `record` check compared nothing:
 
 | item | value |
 |---|---|
 | verdict | SIGNOFF OPEN: 27 checks pass, mutants open (pending), six not applicable |
-| cells | 111 DFFR_X1, 1 SDFFR_X1, 44 INV_X1, 15 MUX2_X1, 8 XOR2_X1, 5 BUF_X8, 3 INV_X4, 1 TIEHI, 1 TIELO, 42 TAP, 299 FILL_X4 and 176 FILL_X1 |
+| cells | 111 DFFR_X1, 1 SDFFR_X1, 44 INV_X1, 15 MUX2_X1, 8 XOR2_X1, 5 BUF_X8, 3 INV_X4, 1 TIEHI, 1 TIELO, 42 TAP, 302 FILL_X4 and 163 FILL_X1 |
 | die, core | 115.68 × 115.92 um, 11,227.51 um² |
-| cells other than TAP and fillers | 7,806.76 um², 69.5% of the core |
-| worst setup slack between registers | slow +57 ps (load decode, first divider stage into the load root), typical +326 ps, fast +483 ps |
-| worst recovery slack | slow +142 ps (FCLK release flop into a load branch's RN), typical +369 ps, fast +501 ps |
-| worst hold slack between registers | slow +155 ps, typical +79 ps, fast +33 ps (each from chain stage 46 to 47, across two CLK leaves) |
-| DATA output setup | slow +65 ps, typical +246 ps, fast +357 ps |
+| cells other than TAP and fillers | 7,809.18 um², 69.6% of the core |
+| worst setup slack between registers | slow +60 ps (lane select 0 into stage 0), typical +327 ps, fast +483 ps |
+| worst recovery slack | slow +137 ps (FCLK release flop into a load branch's RN), typical +366 ps, fast +500 ps |
+| worst hold slack between registers | slow +180 ps, typical +91 ps, fast +39 ps (each from chain stage 17 to 18) |
+| DATA output setup | slow +50 ps, typical +238 ps, fast +353 ps |
 | clock slew | 147 ps at the typical corner (limit 150) |
-| power | 2.26 mW on the workload at the typical corner, IR drop 0.37% |
+| power | 2.26 mW on the workload at the typical corner, IR drop 0.38% |
 | coverage | 100% of 23 lines and 10 branches |
 | mutants | 28 of 30 over all modules, 11 of 20 in control logic (bar 14) |
 | faults | lfsr_tap_moved, staggered_select and csync_one_stage make the bench fail |
-| routing, DRC, LVS | no violation; LVS compared 706 instances and 308 nets |
+| routing, DRC, LVS | no violation; LVS compared 696 instances and 308 nets |
 
-DFFR_X1's flop core was resized for a faster QN in two steps. With the first widths (a Q inverter of 0.50 and 0.80 um) the flop's Q was slower and its setup longer, and the FCLK domain failed at the slow corner by 129 ps (the FCLK synchroniser into the release flops' D) and then by 5 ps (the decode). Two changes of the RTL that keep its function hold it positive: the FCLK release flops take D from TIEHI, and the decode takes A0 from TIELO. The final widths give the Q inverter 0.64 and 1.18 um again, for the bit-rate path (`doc/central_cells.md`), and the worst setup slack at the slow corner is then +57 ps. The scan stage's own paths have more than 14 ns of setup slack and at least +125 ps of hold slack from the last stage into its SI, in the sign-off run with the first widths. The clock slew at the typical corner rose from 133 ps before the resize to 147 ps, 3 ps inside the limit, because DFFR_X1's CLK pin grew from 3.52 to 4.12 fF at that corner with the clock inverters' NMOS (0.80 to 1.18 um).
+The FCLK release flops take D from TIEHI and the decode takes A0 from TIELO, for the reasons given under Operation. The scan stage's own paths had more than 14 ns of setup slack and at least +125 ps of hold slack from the last stage into its SI in an earlier sign-off run, before DFFR_X1's core took its final widths. The clock slew at the typical corner is 3 ps inside the limit, with DFFR_X1's CLK pin at 4.12 fF at that corner.
 
 ## Not checked here
 
-The Icarus run uses one delay a cell arc and no wire delay, so it proves function, not timing, which the block's timing checks cover. Sign-off's `routed` check of the library configuration does not judge metal density, and neither configuration fills the block. The mutant check is open: in the control draw nine lost resets of single shift-chain stages survive (`central_block:mutants:control`), although none can change an output, because a stage takes its reset predecessor's zero on the first CLK edge while the release flops hold its successor in reset. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its single net.
+The Icarus run uses one delay a cell arc and no wire delay, so it proves function, not timing, which the block's timing checks cover. Sign-off's `routed` check of the library configuration does not judge metal density, and neither configuration fills the block. The mutant check is open: in the control draw nine lost resets of single shift-chain stages survive (`central_block:mutants:control`), although none can change an output, because a stage takes its reset predecessor's zero on the first CLK edge while the release flops hold its successor in reset. Placement is driven by wire length only, so nothing holds a select flop beside its leaf except its single net. Only the FCLK domain's release is run on transistors. The CLK domain's, whose first synchroniser stage shares the tie net, is not, and the FCLK bench holds CLK idle high.

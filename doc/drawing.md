@@ -33,7 +33,7 @@ The free Metal1 tracks between the devices carry the horizontal wires, and the s
 | TAP | 1 | none | row base only |
 | INV_X4 | 5 | contact, then three gates with a contact after each | the INV PCell of INV_X1 with three fingers of 1.0 and 1.5 um, A on track 5, Y on track 6 |
 | BUF_X8 | 10 | first stage (two fingers), shared supply contact, output stage (six fingers) | X leaves the first stage's drains on tracks 4 and 6 and enters the output gates through a poly pad; the six output gates are joined by a poly bar under the Y straps, and Y is joined on track 5 |
-| TIEHI | 3 | supply contact, gate, split drain contact | NMOS drain strapped to the gate's pad on track 5 (X), PMOS drain is HI on track 6 |
+| TIEHI | 4 | B contact, gate B, supply contact, gate X (PMOS only), HI contact | B and X each reach their gate's pad on track 5, the output PMOS drain is HI on track 6 |
 | TIELO | 3 | supply contact, gate, split drain contact | PMOS drain strapped to the gate's pad on track 5 (X), NMOS drain is LO on track 4 |
 | FILL_X1 | 1 | none | row base only, drawn by the TAP PCell and equal to TAP |
 | FILL_X4 | 4 | none | row base only, drawn by the TAP PCell |
@@ -45,14 +45,15 @@ The row is 1.26 um taller than the kit's, so the drives of the core take fewer, 
 |---|---|---|---|---|
 | INV_X4 | 2.40 | 2.88 | 0.83 | three fingers of 1.0 and 1.5 um against sg13g2_inv_4's four of 0.74 and 1.12 um |
 | BUF_X8 | 4.80 | 6.24 | 0.77 | two and six fingers of 1.0 and 1.5 um against sg13g2_buf_8's three and eight of 0.74 and 1.12 um |
-| TIEHI, TIELO | 1.44 | 1.92 | 0.75 | two devices against the kit's four |
+| TIEHI | 1.92 | 1.92 | 1.00 | three devices against the kit's four |
+| TIELO | 1.44 | 1.92 | 0.75 | two devices against the kit's four |
 | FILL_X1 | 0.48 | 0.48 | 1.00 | one site, the least a cell can be |
 | FILL_X4 | 1.92 | 1.92 | 1.00 | four sites, as its name says |
 | SDFFR_X1 | 16.80 | 18.24 | 0.92 | 40 devices against sg13g2_sdfrbp_1's 46 |
 
 FILL_X1 comes out equal to TAP, shape for shape (`tests/test_pcell_limits.py`). Both names are kept, because the flow places them by different rules: TAP ends every row, and FILL_X4 and FILL_X1 fill the gaps that placement leaves.
 
-The tie cells put no gate on a rail. In TIEHI a diode-connected NMOS holds X near VSS with only leakage flowing, and X turns on the PMOS that drives HI. TIELO is the mirror image. The kit's tie cells reach the same end with four devices. BUF_X8's first stage was sized into the input of the DATA and BRST output pads by `benches/pad_driver.py`, whose run is `runs/pad_driver.txt`.
+The tie cells put no gate on a rail. In TIEHI a diode-connected PMOS holds B near VDD with only leakage flowing, B turns on an NMOS that holds X at VSS, and X turns on the PMOS that drives HI with the full supply on its gate. TIEHI must recharge the D pins of flops held in reset, whose master nodes the reset pulls low in every clock-high phase, as the central block's FCLK release flops do. So its output PMOS fills the band at 1.94 um, and the diode, on the same strip, has that width too. TIELO keeps the two-device form, in which a diode-connected PMOS holds X near VDD and X turns on the NMOS that drives LO. Its loads in the central block are MUX2_X1 inputs, which are gates. The kit's tie cells reach the same end with four devices. BUF_X8's first stage was sized into the input of the DATA and BRST output pads by `benches/pad_driver.py`, whose run is `runs/pad_driver.txt`.
 
 In MUX2_X1 the two branch columns next to the supply contacts carry SN on the NMOS and S on the PMOS, then S on the NMOS and SN on the PMOS. SN goes from the left NMOS gate to the right PMOS gate as a poly bar on the middle track, and S goes from the left PMOS pad to the right NMOS pad in Metal1 over it. XN leaves the branches on a low and a high bar, which meet at the output gate, so the select nets can reach the branches from the select inverter on the right.
 
@@ -84,7 +85,7 @@ The LEF writer (`python -m obt.lef`) gives every input pin the gate area that it
 | INV_X4 | Y | | 1.8 |
 | BUF_X8 | A | 0.65 | |
 | BUF_X8 | Y | | 2.85 |
-| TIEHI | HI | | 0.3808 |
+| TIEHI | HI | | 0.6596 |
 | TIELO | LO | | 0.2516 |
 | SDFFR_X1 | D, SI | 0.2418 each | |
 | SDFFR_X1 | SE | 0.3991 | |

@@ -26,7 +26,7 @@ The load is 4 times the `capacitance` of sg13g2_inv_1 pin A in the kit's Liberty
 | slow_1p08V_125C | 2.70 | 10.8 |
 | fast_1p32V_m40C | 3.06 | 12.2 |
 
-The like-for-like leakage in each corner's leakage section is not read from the Liberty files but from `runs/leakage.csv`, written by benches/leakage.py --jobs 3 --out runs/leakage.csv, from ngspice operating points of the extracted netlists.
+The like-for-like leakage in each corner's leakage section is not read from the Liberty files but from `runs/leakage.csv`, written by benches/leakage.py --out runs/leakage.csv --jobs 6, from ngspice operating points of the extracted netlists.
 
 A ratio is ours over the kit's, so a ratio above 1 means that our figure is the larger. Where an arc has several timing groups, one for each state of the other inputs, the figure is the largest over the groups. The ratio is left out (—) where a figure is negative or the kit's is zero.
 
@@ -43,7 +43,7 @@ Every corner's Liberty gives the same area.
 | TAP | 2.42 | 1.81 | 1.33 |
 | INV_X4 | 12.1 | 10.9 | 1.11 |
 | BUF_X8 | 24.2 | 23.6 | 1.03 |
-| TIEHI | 7.26 | 7.26 | 1.00 |
+| TIEHI | 9.68 | 7.26 | 1.33 |
 | TIELO | 7.26 | 7.26 | 1.00 |
 | FILL_X1 | 2.42 | 1.81 | 1.33 |
 | FILL_X4 | 9.68 | 7.26 | 1.33 |
@@ -167,7 +167,7 @@ The Liberty figures below are each file's cell_leakage_power as shipped. Ours is
 | DFFR_X1 | 576 | 567 | 1.02 |
 | INV_X4 | 236 | 252 | 0.937 |
 | BUF_X8 | 629 | 693 | 0.908 |
-| TIEHI | 14.8 | 58.1 | 0.255 |
+| TIEHI | 43.2 | 58.1 | 0.744 |
 | TIELO | 18.6 | 57.8 | 0.321 |
 | SDFFR_X1 | 803 | 825 | 0.973 |
 
@@ -193,9 +193,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | BUF_X8 | VDD supply | 594 | 601 | 0.987 |
 | BUF_X8 | input sources held high | 35.5 | 36.7 | 0.967 |
 | BUF_X8 | both, our Liberty's definition | 629 | 638 | 0.986 |
-| TIEHI | VDD supply | 14.8 | 53.2 | 0.278 |
+| TIEHI | VDD supply | 43.2 | 53.2 | 0.812 |
 | TIEHI | input sources held high | 0 | 0 | — |
-| TIEHI | both, our Liberty's definition | 14.8 | 53.2 | 0.278 |
+| TIEHI | both, our Liberty's definition | 43.2 | 53.2 | 0.812 |
 | TIELO | VDD supply | 18.6 | 54.3 | 0.342 |
 | TIELO | input sources held high | 0 | 0 | — |
 | TIELO | both, our Liberty's definition | 18.6 | 54.3 | 0.342 |
@@ -335,7 +335,7 @@ The Liberty figures below are each file's cell_leakage_power as shipped. Ours is
 | DFFR_X1 | 2850 | 2630 | 1.08 |
 | INV_X4 | 1240 | 1230 | 1.02 |
 | BUF_X8 | 3320 | 3370 | 0.984 |
-| TIEHI | 5.12 | 14.3 | 0.357 |
+| TIEHI | 11.3 | 14.3 | 0.791 |
 | TIELO | 3.95 | 12.6 | 0.313 |
 | SDFFR_X1 | 3900 | 3780 | 1.03 |
 
@@ -361,9 +361,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | BUF_X8 | VDD supply | 3310 | 3330 | 0.994 |
 | BUF_X8 | input sources held high | 6.22 | 6.45 | 0.965 |
 | BUF_X8 | both, our Liberty's definition | 3320 | 3340 | 0.994 |
-| TIEHI | VDD supply | 5.12 | 12.7 | 0.404 |
+| TIEHI | VDD supply | 11.3 | 12.7 | 0.895 |
 | TIEHI | input sources held high | 0 | 0 | — |
-| TIEHI | both, our Liberty's definition | 5.12 | 12.7 | 0.404 |
+| TIEHI | both, our Liberty's definition | 11.3 | 12.7 | 0.895 |
 | TIELO | VDD supply | 3.95 | 11.5 | 0.345 |
 | TIELO | input sources held high | 0 | 0 | — |
 | TIELO | both, our Liberty's definition | 3.95 | 11.5 | 0.345 |
@@ -503,7 +503,7 @@ The Liberty figures below are each file's cell_leakage_power as shipped. Ours is
 | DFFR_X1 | 1240 | 1160 | 1.07 |
 | INV_X4 | 456 | 474 | 0.964 |
 | BUF_X8 | 1220 | 1300 | 0.934 |
-| TIEHI | 41.3 | 231 | 0.179 |
+| TIEHI | 147 | 231 | 0.635 |
 | TIELO | 73.5 | 247 | 0.298 |
 | SDFFR_X1 | 1760 | 1730 | 1.02 |
 
@@ -529,9 +529,9 @@ The like-for-like table runs both cells' netlists at the same states in one ngsp
 | BUF_X8 | VDD supply | 1040 | 1010 | 1.03 |
 | BUF_X8 | input sources held high | 179 | 183 | 0.977 |
 | BUF_X8 | both, our Liberty's definition | 1220 | 1190 | 1.02 |
-| TIEHI | VDD supply | 41.3 | 216 | 0.191 |
+| TIEHI | VDD supply | 147 | 216 | 0.679 |
 | TIEHI | input sources held high | 0 | 0 | — |
-| TIEHI | both, our Liberty's definition | 41.3 | 216 | 0.191 |
+| TIEHI | both, our Liberty's definition | 147 | 216 | 0.679 |
 | TIELO | VDD supply | 73.5 | 235 | 0.312 |
 | TIELO | input sources held high | 0 | 0 | — |
 | TIELO | both, our Liberty's definition | 73.5 | 235 | 0.312 |

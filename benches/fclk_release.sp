@@ -113,7 +113,7 @@ crelease3 release3 vss {wire * (10 + 8 * 8)}
 * Each release flop's Q is sampled as its clock leaf rises through half the supply on each edge from
 * edge 2, before that edge can reach Q, and its edge is the window's 9 less the samples that found it
 * high. A flop's CLK to Q is well under 800 ps. 9 means not by edge 8, as does a leaf that never
-* rises, and a node that is not there stops the run with an error.
+* rises. A node that is not there is an ngspice error, and its flops also read 9.
 .control
 let edges = 8
 let step = 20p
@@ -143,7 +143,7 @@ foreach start settled ramp
     let k = 1
     while k <= edges
       let at = index + k * period
-      if (at < last) & (q[at] >= half)
+      if (at < last) & (clock[index] >= half) & (q[at] >= half)
         let high = high + 1
       end
       let k = k + 1

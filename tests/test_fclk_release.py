@@ -62,12 +62,10 @@ def test_leaf_that_never_rises_fails_its_flops(tmp_path):
     assert figures == {"settled": [3, 3, 9, 9], "ramp": [3, 3, 9, 9]}
 
 
-@pytest.mark.parametrize("missing", ["release3", "leaf2"])
-def test_missing_node_is_an_error_and_no_pass(tmp_path, missing):
+@pytest.mark.parametrize("missing, expected", [("release3", [3, 3, 3, 9]), ("leaf2", [3, 3, 9, 9])])
+def test_missing_node_is_an_error_and_no_pass(tmp_path, missing, expected):
     flops = range(3) if missing == "release3" else range(4)
     leaves = (1,) if missing == "leaf2" else (1, 2)
     figures, log = run(tmp_path, stand_in([3, 3, 3, 3], leaves=leaves, flops=flops))
-    assert re.search(r"^Error", log, re.M)
-    judged = [2, 3] if missing == "leaf2" else [3]
-    for start in figures:
-        assert all(figures[start][n] > 3 for n in judged if n < len(figures[start]))
+    assert re.search(rf'^Error: RHS "v\({missing}\)" invalid', log, re.M)
+    assert figures == {"settled": expected, "ramp": expected}

@@ -75,12 +75,17 @@ def schematic_rail_gates(name, path):
 LIMITS = {"wn": (0.30, 1.52), "wp": (0.30, 1.94)}
 
 
+def _devices(high, driven, wn, wp):
+    """(model, width in nm) of every device: in the driven form the diode shares the output device's strip."""
+    devices = [("sg13_lv_nmos", template.nm(wn)), ("sg13_lv_pmos", template.nm(wp))]
+    if driven:
+        devices.append(devices[1] if high else devices[0])
+    return sorted(devices)
+
+
 def _widths(high, driven, wn, wp):
-    """Gate widths of the drawing: in the driven form the diode shares the output device's strip."""
-    if not driven:
-        return sorted([(130, template.nm(wn)), (130, template.nm(wp))])
-    output, between = (wp, wn) if high else (wn, wp)
-    return sorted([(130, template.nm(output))] * 2 + [(130, template.nm(between))])
+    """Gate sizes of the drawing, as _gates gives them."""
+    return sorted((130, width) for _, width in _devices(high, driven, wn, wp))
 
 
 @pytest.mark.parametrize("driven", [False, True])
@@ -179,8 +184,9 @@ def test_no_gate_of_the_schematic_is_on_a_rail(name):
 def test_schematic_widths_are_the_listed_ones(name):
     params = pcells.CELLS[name][1]
     lines = load_netlist(name, ROOT / "cells" / f"{name}.cdl").text.splitlines()[1:-1]
-    widths = {words[5]: next(w for w in words if w.startswith("w=")) for words in map(str.split, lines)}
-    assert widths == {"sg13_lv_nmos": f"w={params['wn']}u", "sg13_lv_pmos": f"w={params['wp']}u"}
+    devices = sorted((words[5], template.nm(float(next(w for w in words if w.startswith("w="))[2:-1])))
+                     for words in map(str.split, lines))
+    assert devices == _devices(LEVELS[name], params.get("driven", False), params["wn"], params["wp"])
 
 
 def test_schematic_with_a_gate_on_a_rail_is_found(tmp_path):
